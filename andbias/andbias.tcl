@@ -1,0 +1,7 @@
+# andbias: layout primitives for sky130A, drawn in Magic. Loading the package
+# defines the procs; drawing needs Magic with the sky130A technology loaded.
+
+package provide andbias 0.1
+foreach part {rules draw pattern bins spice ring mosarray mirror bench} {
+    package require andbias::$part
+}

@@ -1,0 +1,92 @@
+# Thin drawing layer over Magic: rectangles in microns on the 5 nm grid,
+# port labels, and cell creation and saving. Everything Magic-specific that
+# the primitives need goes through here, so the primitives read as geometry.
+
+package provide andbias::draw 0.1
+
+namespace eval andbias::draw {
+    # sky130A's manufacturing grid; the rc file sets Magic's grid to it.
+    variable grid_um 0.005
+}
+
+# A coordinate on the manufacturing grid, as text Magic reads in microns.
+proc andbias::draw::snap {x_um} {
+    variable grid_um
+    set steps [expr {round(double($x_um) / $grid_um)}]
+    return [format %.3f [expr {$steps * $grid_um}]]
+}
+
+proc andbias::draw::box_um {x1 y1 x2 y2} {
+    set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "draw: empty rectangle ($x1 $y1) ($x2 $y2)"
+    }
+    magic::box values ${x1}um ${y1}um ${x2}um ${y2}um
+}
+
+# Paint one rectangle of a Magic layer (ndiff, poly, pc, locali, mcon, metal1,
+# via1, metal2, via2, metal3, nwell, psubdiff, nsubdiff, psc, nsc, pfetlvt...).
+proc andbias::draw::rect {layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    magic::paint $layer
+}
+
+# A port: a label on metal over the given rectangle, made a port with its
+# position in the subcircuit's port list, so that extraction keeps the order.
+proc andbias::draw::port_label {name layer x1 y1 x2 y2 index} {
+    box_um $x1 $y1 $x2 $y2
+    magic::label $name c $layer
+    magic::port make $index
+    return [list $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+}
+
+# A fresh, empty cell in the edit window; an old cell of that name is cleared.
+proc andbias::draw::new_cell {name} {
+    magic::load $name -silent
+    magic::select top cell
+    magic::erase *
+    catch {magic::erase labels}
+    magic::box values 0 0 0 0
+}
+
+# Saves the cell being edited as DIR/NAME.mag; returns the path.
+proc andbias::draw::save_cell {name dir} {
+    file mkdir $dir
+    set path [file join $dir $name]
+    magic::save $path
+    return $path.mag
+}
+
+# Magic's DRC error count of the cell being edited, with each kind of error
+# and its count: {total N errors {why count ...}}.
+proc andbias::draw::drc_count {} {
+    magic::select top cell
+    magic::drc check
+    magic::drc catchup
+    set errors {}
+    set total 0
+    foreach {why boxes} [magic::drc listall why] {
+        lappend errors $why [llength $boxes]
+        incr total [llength $boxes]
+    }
+    return [list total $total errors $errors]
+}
+
+# The first few places of each kind of DRC error, in microns, for debugging.
+proc andbias::draw::drc_places {{per_kind 3}} {
+    magic::select top cell
+    magic::drc check
+    magic::drc catchup
+    set scale [expr {[lindex [magic::tech lambda] 0] / double([lindex [magic::tech lambda] 1])}]
+    set result {}
+    foreach {why boxes} [magic::drc listall why] {
+        set places {}
+        foreach b [lrange $boxes 0 [expr {$per_kind - 1}]] {
+            set um {}
+            foreach v $b { lappend um [format %.3f [expr {[string trimright $v i] * 0.005}]] }
+            lappend places $um
+        }
+        lappend result $why $places
+    }
+    return $result
+}

@@ -1,0 +1,80 @@
+# andbias::mirror: a common-centroid current mirror. Devices M1..Mn share gate
+# G and source S; device k has ratio(k) unit fingers and its own drain Dk on
+# metal 2. The pattern comes from andbias::pattern (point-symmetric, so each
+# device's centroid sits on the array centre wherever the ratio allows), the
+# drawing from andbias::mosarray: dummy fingers at each row end, a dummy row
+# above and below, a tap ring. Ports: D1 .. Dn G S B.
+
+package provide andbias::mirror 0.1
+package require andbias::pattern
+package require andbias::mosarray
+
+namespace eval andbias::mirror {
+    variable defaults {
+        device    nfet_01v8
+        w_um      1.0
+        l_um      0.5
+        ratio     {1 1}
+        rows      1
+        out_dir   build
+    }
+    variable max_units 256
+}
+
+proc andbias::mirror::check {p} {
+    variable max_units
+    set ratio [dict get $p ratio]
+    if {[llength $ratio] < 2} {
+        error "ratio: expected a list of two or more positive integers (units per device), got '$ratio'"
+    }
+    foreach units $ratio {
+        if {![string is digit -strict $units] || [string index $units 0] eq "0"} {
+            error "ratio: expected a list of positive integers (units per device), got '$ratio'"
+        }
+    }
+    set total [tcl::mathop::+ {*}$ratio]
+    if {$total > $max_units} {
+        error "ratio: expected at most $max_units units in all, got $total"
+    }
+    set rows [dict get $p rows]
+    if {![string is integer -strict $rows] || $rows < 1 || $rows > 8 || $rows > $total} {
+        error "rows: expected an integer 1 to [expr {min(8, $total)}], got '$rows'"
+    }
+}
+
+proc andbias::mirror::mirror {name args} {
+    variable defaults
+    if {[llength $args] == 1} { set args [lindex $args 0] }
+    if {[llength $args] % 2} { error "mirror: parameters must be a dict of key value pairs" }
+    dict for {key value} $args {
+        if {![dict exists $defaults $key]} {
+            error "$key: not a parameter of mirror (known: [join [dict keys $defaults] {, }])"
+        }
+    }
+    set p [dict merge $defaults $args]
+    check $p
+    set ratio [dict get $p ratio]
+    set pattern [andbias::pattern::common_centroid $ratio [dict get $p rows]]
+
+    set devices {}
+    set ports {}
+    set k 1
+    foreach units $ratio {
+        lappend devices [dict create name M$k d D$k g G s S]
+        lappend ports D$k
+        incr k
+    }
+    lappend ports G S B
+    # mosarray checks device, sizes and bins before it draws anything
+    set result [andbias::mosarray::mosarray $name [dict create \
+        device [dict get $p device] w_um [dict get $p w_um] l_um [dict get $p l_um] \
+        devices $devices grid [dict get $pattern grid] dummy_net S body_net B share_sources 0 \
+        ports $ports out_dir [dict get $p out_dir]]]
+    dict set result ratio $ratio
+    dict set result pattern $pattern
+    dict set result centred [dict get $pattern centred]
+    dict set result notes [dict get $pattern notes]
+    return $result
+}
+
+proc andbias::mirror {name args} { tailcall andbias::mirror::mirror $name {*}$args }

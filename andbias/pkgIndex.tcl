@@ -1,0 +1,17 @@
+# Tcl package index of andbias: `lappend auto_path /path/to/andbias` (or set
+# TCLLIBPATH), then `package require andbias` in Magic, or a single part such
+# as `package require andbias::pattern` in plain tclsh.
+foreach {part file} {
+    andbias          andbias.tcl
+    andbias::rules   rules.tcl
+    andbias::draw    draw.tcl
+    andbias::pattern pattern.tcl
+    andbias::bins    bins.tcl
+    andbias::spice   spice.tcl
+    andbias::ring    ring.tcl
+    andbias::mosarray mosarray.tcl
+    andbias::mirror  mirror.tcl
+    andbias::bench   bench.tcl
+} {
+    package ifneeded $part 0.1 [list source [file join $dir $file]]
+}
