@@ -467,13 +467,25 @@ proc andbias::mosarray::mosarray {name args} {
         [expr {[lsearch $port_order $body_net] + 1}] [expr {$ring_type eq "n" ? "full" : "none"}]]
     dict set ports $body_net [dict get $ring port]
 
-    # Centroids of each device's fingers, relative to the centre of the active fingers.
+    # Centroids of each device's fingers, relative to the centre of the box
+    # around the working fingers, as the pattern's are relative to the grid's
+    # centre; the unit pitch is the mean distance between neighbouring working
+    # fingers of a row, breaks included.
     set active {}
     foreach f $fingers { if {[lindex $f 0] >= 0} { lappend active $f } }
-    set cx 0.0; set cy 0.0
-    foreach f $active { set cx [expr {$cx + [lindex $f 1]}]; set cy [expr {$cy + [lindex $f 2]}] }
-    set cx [expr {$cx / [llength $active]}]
-    set cy [expr {$cy / [llength $active]}]
+    set xs {}; set ys {}
+    foreach f $active { lappend xs [lindex $f 1]; lappend ys [lindex $f 2] }
+    set cx [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set cy [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    set steps {}
+    set previous {}
+    foreach f $active {
+        if {[llength $previous] && [lindex $previous 2] == [lindex $f 2]} {
+            lappend steps [expr {[lindex $f 1] - [lindex $previous 1]}]
+        }
+        set previous $f
+    }
+    set unit_pitch [expr {[llength $steps] ? [tcl::mathop::+ {*}$steps] / [llength $steps] : $l + $shared_strip}]
     set centroids {}
     set counts {}
     set index 0
@@ -507,7 +519,7 @@ proc andbias::mosarray::mosarray {name args} {
     if {$ring_type eq "n"} { set bbox [dict get $ring well] }
     return [dict create name $name mag $mag spice $spice ports $ports bbox $bbox \
         devices $device_list dummies $dummies centroids_um $centroids \
-        unit_pitch_um [expr {$l + $shared_strip}] row_pitch_um $row_height \
+        unit_pitch_um [format %.3f $unit_pitch] row_pitch_um [format %.3f $row_height] \
         breaks [expr {[llength [concat {*}$row_islands]] - [llength $rows]}]]
 }
 
