@@ -232,6 +232,73 @@ proc andbias::mosarray::islands {slots devices dummy_net {share_sources 1}} {
     return $result
 }
 
+# The islands of a row read right to left: the same fingers, each turned.
+proc andbias::mosarray::mirror_islands {islands} {
+    set result {}
+    foreach island [lreverse $islands] {
+        set turned {}
+        foreach finger [lreverse $island] {
+            lassign $finger slot left right
+            lappend turned [list $slot $right $left]
+        }
+        lappend result $turned
+    }
+    return $result
+}
+
+# Islands that keep a point-symmetric pattern symmetric once drawn: a row that
+# is the reverse of an earlier row takes that row's islands mirrored, and a row
+# that reads the same both ways is built from its left half and the half's
+# mirror image, so that breaks fall symmetrically and each device's drawn
+# centroid stays where the pattern put it. Other rows are built left to right.
+proc andbias::mosarray::row_islands {rows devices dummy_net share_sources} {
+    set result {}
+    set count [llength $rows]
+    for {set i 0} {$i < $count} {incr i} {
+        set row [lindex $rows $i]
+        set partner [expr {$count - 1 - $i}]
+        if {$partner < $i && [lreverse [lindex $rows $partner]] eq $row} {
+            lappend result [mirror_islands [lindex $result $partner]]
+            continue
+        }
+        set n [llength $row]
+        if {$n % 2 == 0 && $n > 0 && [lreverse $row] eq $row} {
+            set half [islands [lrange $row 0 [expr {$n / 2 - 1}]] $devices $dummy_net $share_sources]
+            set other [mirror_islands $half]
+            # the middle strip: shared if the two fingers may share it
+            lassign [lindex $half end end] slot left net
+            set may_share [expr {$slot < 0 || $share_sources
+                || $net ne [dict get [lindex $devices $slot] s]}]
+            if {$may_share} {
+                set joined [concat [lindex $half end] [lindex $other 0]]
+                set half [lreplace $half end end $joined]
+                set other [lrange $other 1 end]
+            }
+            lappend result [concat $half $other]
+            continue
+        }
+        if {$n % 2 == 1 && $n > 1 && [lreverse $row] eq $row} {
+            # the middle finger stands between the two halves: joined to both
+            # (a dummy, whose strips carry one net) or to neither, never to one
+            set m [expr {$n / 2}]
+            set half [islands [lrange $row 0 [expr {$m - 1}]] $devices $dummy_net $share_sources]
+            set other [mirror_islands $half]
+            set middle [lindex $row $m]
+            lassign [lindex $half end end] slot left net
+            if {$middle < 0 && $slot < 0 && $net eq $dummy_net} {
+                set joined [concat [lindex $half end] [list [list $middle $dummy_net $dummy_net]] [lindex $other 0]]
+                lappend result [concat [lrange $half 0 end-1] [list $joined] [lrange $other 1 end]]
+            } else {
+                set dev [expr {$middle < 0 ? [dict create s $dummy_net d $dummy_net] : [lindex $devices $middle]}]
+                lappend result [concat $half [list [list [list $middle [dict get $dev s] [dict get $dev d]]]] $other]
+            }
+            continue
+        }
+        lappend result [islands $row $devices $dummy_net $share_sources]
+    }
+    return $result
+}
+
 proc andbias::mosarray::mosarray {name args} {
     variable defaults
     variable kinds
@@ -265,12 +332,10 @@ proc andbias::mosarray::mosarray {name args} {
     for {set i 0} {$i < [dict get $p dummy_rows]} {incr i} { lappend rows $dummy_row }
 
     # Nets of strips (drain channel) and of gates (gate channel), in a fixed order.
-    set row_islands {}
+    set row_islands [row_islands $rows $devices $dummy_net [dict get $p share_sources]]
     set strip_nets {}
     set gate_nets {}
-    foreach row $rows {
-        set isl [islands $row $devices $dummy_net [dict get $p share_sources]]
-        lappend row_islands $isl
+    foreach isl $row_islands {
         foreach island $isl {
             foreach finger $island {
                 lassign $finger slot left right

@@ -61,6 +61,14 @@ proc report::mirror_figures {deck_text logs} {
     return $figures
 }
 
+# The figure farthest from zero, with its sign.
+proc report::worst {values} {
+    if {[llength $values] == 0} { error "report: no figure to pick the worst of" }
+    set w [lindex $values 0]
+    foreach v $values { if {abs($v) > abs($w)} { set w $v } }
+    return $w
+}
+
 proc report::item_status {checks check cell} {
     if {![dict exists $checks $check items]} { return "not run" }
     foreach item [dict get $checks $check items] {
@@ -107,12 +115,11 @@ proc report::main {argv} {
         if {[dict exists $mirror $cell]} {
             set parts {}
             foreach corner {tt ss ff} {
-                set w 0.0
+                set values {}
                 dict for {output by_corner} [dict get $mirror $cell] {
-                    set v [dict get $by_corner $corner]
-                    if {abs($v) > abs($w)} { set w $v }
+                    lappend values [dict get $by_corner $corner]
                 }
-                lappend parts [format %+.3f $w]
+                lappend parts [format %+.3f [worst $values]]
             }
             set worst [join $parts " / "]
         }

@@ -1,0 +1,192 @@
+# Tests of the parameter sweep (primitives/sweep.tcl) without Magic: the entry
+# check, the committed generated files, and what the sweep covers.
+# Run: tclsh tests/sweep.test
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root andbias]
+set ::sweep_no_main 1
+source [file join $root primitives sweep.tcl]
+
+proc slurp {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# The entries of one proc, as {name params} pairs.
+proc entries_of {kind} {
+    set found {}
+    foreach {name entry_kind params} $sweep::entries {
+        if {$entry_kind eq $kind} { lappend found $name $params }
+    }
+    return $found
+}
+
+# The sweep's real entries with one entry replaced by a triple of our own.
+proc with_entry {name kind params} {
+    return [list {*}$sweep::entries $name $kind $params]
+}
+
+set good_mirror {device nfet_01v8 w_um 1.0 l_um 0.5 ratio {1 2} rows 1}
+
+# --- check_entries ----------------------------------------------------------
+
+test check-real "the real entries pass and come back as their names, in order" -body {
+    set names [sweep::check_entries $sweep::entries]
+    expr {$names eq [lmap {name kind params} $sweep::entries {set name}]}
+} -result 1
+
+test check-extra-good "a well-formed extra entry passes" -body {
+    lindex [sweep::check_entries [with_entry mirror_extra mirror $good_mirror]] end
+} -result mirror_extra
+
+test check-no-ratio "a mirror without ratio is refused" -body {
+    sweep::check_entries [with_entry mirror_extra mirror [dict remove $good_mirror ratio]]
+} -returnCodes error -result {sweep: cell 'mirror_extra' (mirror) lacks parameter 'ratio'}
+
+test check-ring-no-height "a ring without inner_h_um is refused" -body {
+    sweep::check_entries [with_entry ring_extra ring {type p inner_w_um 4.0}]
+} -returnCodes error -result {sweep: cell 'ring_extra' (ring) lacks parameter 'inner_h_um'}
+
+test check-mosarray-no-grid "a mosarray without grid is refused" -body {
+    set params [dict remove [dict get [entries_of mosarray] cascode_array] grid]
+    sweep::check_entries [with_entry array_extra mosarray $params]
+} -returnCodes error -result {sweep: cell 'array_extra' (mosarray) lacks parameter 'grid'}
+
+test check-odd-params "parameters with an odd word count are refused" -body {
+    sweep::check_entries [with_entry mirror_extra mirror [list {*}$good_mirror extra]]
+} -returnCodes error -match glob -result {sweep: cell 'mirror_extra' has parameters that are not a dict:*}
+
+test check-unknown-proc "an unknown proc name is refused" -body {
+    sweep::check_entries [with_entry mirror_extra mirrors $good_mirror]
+} -returnCodes error -result {sweep: cell 'mirror_extra' names proc 'mirrors'; expected one of mirror, ring, mosarray}
+
+test check-duplicate "a cell name given twice is refused" -body {
+    sweep::check_entries [with_entry mirror_n_1_1 mirror $good_mirror]
+} -returnCodes error -result {sweep: cell 'mirror_n_1_1' appears twice}
+
+test check-words-short "a word count one short of a multiple of 3 is refused" -body {
+    sweep::check_entries [lrange $sweep::entries 0 end-1]
+} -returnCodes error -match glob -result {sweep: entries must be triples*}
+
+test check-words-long "a word count one past a multiple of 3 is refused" -body {
+    sweep::check_entries [list {*}$sweep::entries mirror_extra]
+} -returnCodes error -match glob -result {sweep: entries must be triples*}
+
+test check-empty "no entries at all are refused" -body {
+    sweep::check_entries {}
+} -returnCodes error -match glob -result {sweep: entries must be triples*}
+
+test check-upper-case "an upper-case cell name is refused" -body {
+    sweep::check_entries [with_entry Mirror_extra mirror $good_mirror]
+} -returnCodes error -result {sweep: cell name 'Mirror_extra' is not a lower-case identifier}
+
+test check-garbled-name "a cell name with a hyphen is refused" -body {
+    sweep::check_entries [with_entry mirror-extra mirror $good_mirror]
+} -returnCodes error -result {sweep: cell name 'mirror-extra' is not a lower-case identifier}
+
+test check-digit-first "a cell name that starts with a digit is refused" -body {
+    sweep::check_entries [with_entry 1mirror mirror $good_mirror]
+} -returnCodes error -result {sweep: cell name '1mirror' is not a lower-case identifier}
+
+test check-empty-name "an empty cell name is refused" -body {
+    sweep::check_entries [with_entry {} mirror $good_mirror]
+} -returnCodes error -result {sweep: cell name '' is not a lower-case identifier}
+
+# --- the committed generated files -----------------------------------------
+
+test generated-cells "signoff/primitives.cells.toml is what the sweep writes now" -body {
+    string equal [slurp [file join $root signoff primitives.cells.toml]] \
+        [sweep::cells_toml [sweep::check_entries $sweep::entries]]
+} -result 1
+
+test generated-bench "primitives/benches/mirror.spice is what the sweep writes now" -body {
+    string equal [slurp [file join $root primitives benches mirror.spice]] \
+        [sweep::mirror_bench $sweep::entries]
+} -result 1
+
+test generated-headers "both generated files name their generator on the first line" -body {
+    lmap path {{signoff primitives.cells.toml} {primitives benches mirror.spice}} {
+        set first [lindex [split [slurp [file join $root {*}$path]] \n] 0]
+        string match -nocase {*generated by primitives/sweep.tcl*} $first
+    }
+} -result {1 1}
+
+# --- coverage of the sweep ---------------------------------------------------
+
+set mirrors [entries_of mirror]
+
+test cover-mirror-count "at least ten mirror sets" -body {
+    expr {[dict size $mirrors] >= 10}
+} -result 1
+
+test cover-devices "mirrors of all three device types" -body {
+    lsort -unique [lmap params [dict values $mirrors] {dict get $params device}]
+} -result {nfet_01v8 pfet_01v8 pfet_01v8_lvt}
+
+test cover-length "mirror L runs from 0.35 to 4 um, both ends present" -body {
+    set lengths [lmap params [dict values $mirrors] {dict get $params l_um}]
+    list [expr {[tcl::mathfunc::min {*}$lengths] == 0.35}] [expr {[tcl::mathfunc::max {*}$lengths] == 4}]
+} -result {1 1}
+
+test cover-widths "at least three unit widths" -body {
+    set widths [lsort -unique -real [lmap params [dict values $mirrors] {dict get $params w_um}]]
+    expr {[llength $widths] >= 3}
+} -result 1
+
+test cover-ratios "the ratios of the plan are all present" -body {
+    set present [lmap params [dict values $mirrors] {list {*}[dict get $params ratio]}]
+    set missing {}
+    foreach ratio {{1 1} {1 2} {1 4} {1 8} {8 1} {1 1 1 1} {4 4 1 1 1 4 4 4 4 4 4 4 4}} {
+        if {$ratio ni $present} { lappend missing $ratio }
+    }
+    set missing
+} -result {}
+
+test cover-rows "rows 1, 2, 3 and 4 each present" -body {
+    lsort -unique -integer [lmap params [dict values $mirrors] {dict get $params rows}]
+} -result {1 2 3 4}
+
+test cover-rings "at least three rings, of both types, one with an inner side of 20 um or more" -body {
+    set rings [dict values [entries_of ring]]
+    set large 0
+    foreach params $rings {
+        if {max([dict get $params inner_w_um], [dict get $params inner_h_um]) >= 20} { incr large }
+    }
+    list [expr {[llength $rings] >= 3}] \
+        [lsort -unique [lmap params $rings {dict get $params type}]] [expr {$large >= 1}]
+} -result {1 {n p} 1}
+
+test cover-cascode "cascode_array: lvt, each device its own source and drain, one gate PC, diode MPC" -body {
+    set params [dict get [entries_of mosarray] cascode_array]
+    set devices [dict get $params devices]
+    set drains [lmap dev $devices {dict get $dev d}]
+    set sources [lmap dev $devices {dict get $dev s}]
+    set diode {}
+    foreach dev $devices {
+        if {[dict get $dev name] eq "MPC"} { set diode [list [dict get $dev d] [dict get $dev g]] }
+    }
+    list [dict get $params device] \
+        [expr {[llength [lsort -unique $drains]] == [llength $devices]}] \
+        [expr {[llength [lsort -unique $sources]] == [llength $devices]}] \
+        [expr {[llength [lsort -unique [concat $drains $sources]]] == 2 * [llength $devices]}] \
+        [lsort -unique [lmap dev $devices {dict get $dev g}]] $diode
+} -result {pfet_01v8_lvt 1 1 1 PC {PC PC}}
+
+test cover-ota-load "ota_load_mdrv: load gates on X1, MDRV's gate on a net of its own, OTAOUT" -body {
+    set params [dict get [entries_of mosarray] ota_load_mdrv]
+    set gates {}
+    set uses {}
+    foreach dev [dict get $params devices] {
+        dict set gates [dict get $dev name] [dict get $dev g]
+        foreach key {d g s} { dict lappend uses [dict get $dev $key] [dict get $dev name]$key }
+    }
+    list [dict get $gates MLOAD1] [dict get $gates MLOAD2] [dict get $gates MDRV] \
+        [dict get $uses OTAOUT]
+} -result {X1 X1 OTAOUT MDRVg}
+
+cleanupTests
