@@ -73,7 +73,10 @@ proc andbias::mirror::mirror {name args} {
     dict set result ratio $ratio
     dict set result pattern $pattern
     dict set result centred [dict get $pattern centred]
-    dict set result notes [dict get $pattern notes]
+    # the pattern counts devices from 0; here they are M1 .. Mn
+    set notes {}
+    foreach note [dict get $pattern notes] { lappend notes "(device k of the pattern is M(k+1)) $note" }
+    dict set result notes $notes
     return $result
 }
 

@@ -391,6 +391,15 @@ proc andbias::mosarray::mosarray {name args} {
     set row_gap       [expr {$tap_above_track - $gate_track_um / 2.0 + max($tap_m1 / 2.0, $tap_half) + [R met1.2] + $via1_extra + 0.05}]
     set row_height    [expr {$drain_channel + $below_diff + $w + $gate_top_off + $row_gap}]
 
+    set port_order [dict get $p ports]
+    if {[llength $port_order] == 0} { set port_order [concat $spine_nets [list $body_net]] }
+    foreach net $spine_nets {
+        if {$net ni $port_order} { error "ports: net '$net' of the array is not in the port list" }
+    }
+    if {$body_net ni $port_order} { error "ports: the body net '$body_net' is not in the port list" }
+    foreach net $port_order {
+        if {$net ni $spine_nets && $net ne $body_net} { error "ports: '$net' is no net of the array" }
+    }
     andbias::draw::new_cell $name
 
     set fingers {}    ;# {slot x_centre_um y_centre_um}
@@ -493,12 +502,6 @@ proc andbias::mosarray::mosarray {name args} {
         set y_hi [expr {max($y_hi, $y + $via2_um / 2.0 + [R met3.4])}]
     }
     set ports {}
-    set port_order [dict get $p ports]
-    if {[llength $port_order] == 0} { set port_order [concat $spine_nets [list $body_net]] }
-    foreach net $spine_nets {
-        if {$net ni $port_order} { error "ports: net '$net' of the array is not in the port list" }
-    }
-    if {$body_net ni $port_order} { error "ports: the body net '$body_net' is not in the port list" }
     foreach net $spine_nets {
         set xs [dict get $spine_x $net]
         andbias::draw::rect metal3 [expr {$xs - $spine_um / 2.0}] $y_lo [expr {$xs + $spine_um / 2.0}] $y_hi

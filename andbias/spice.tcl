@@ -47,6 +47,9 @@ proc andbias::spice::mos_text {name p} {
         append text "X[dict get $dev name] [dict get $dev d] [dict get $dev g] [dict get $dev s] $body $model L=$l W=$w nf=1 m=$fingers\n"
     }
     set dummies [dict get $p dummies]
+    if {![string is integer -strict $dummies] || $dummies < 0} {
+        error "dummies: expected a count of 0 or more dummy fingers, got '$dummies'"
+    }
     if {$dummies > 0} {
         set net [dict get $p dummy_net]
         append text "XDUMMY $net $net $net $body $model L=$l W=$w nf=1 m=$dummies\n"

@@ -31,11 +31,12 @@ proc run_suite {file magic_rc} {
     set first [gets [set f [open $file]]]
     close $f
     if {[string match "*needs: magic*" $first]} {
-        set command [list magic -dnull -noconsole -rcfile $magic_rc $file]
+        # Magic sources only a .tcl file named on its command line, so the
+        # suite is sourced from standard input
+        set status [catch {exec magic -dnull -noconsole -rcfile $magic_rc << "source $file\n" 2>@1} output]
     } else {
-        set command [list tclsh $file]
+        set status [catch {exec tclsh $file 2>@1} output]
     }
-    set status [catch {exec {*}$command 2>@1} output]
     set failed {}
     foreach line [split $output \n] {
         if {[regexp {^==== (\S+) FAILED} $line -> name]} { lappend failed $name }
