@@ -74,16 +74,16 @@ proc andbias::draw::drc_count {} {
 
 # The first few places of each kind of DRC error, in microns, for debugging.
 proc andbias::draw::drc_places {{per_kind 3}} {
+    variable grid_um
     magic::select top cell
     magic::drc check
     magic::drc catchup
-    set scale [expr {[lindex [magic::tech lambda] 0] / double([lindex [magic::tech lambda] 1])}]
     set result {}
     foreach {why boxes} [magic::drc listall why] {
         set places {}
         foreach b [lrange $boxes 0 [expr {$per_kind - 1}]] {
             set um {}
-            foreach v $b { lappend um [format %.3f [expr {[string trimright $v i] * 0.005}]] }
+            foreach v $b { lappend um [format %.3f [expr {[string trimright $v i] * $grid_um}]] }
             lappend places $um
         }
         lappend result $why $places

@@ -41,8 +41,15 @@ namespace eval andbias::mosarray {
         share_sources 1
         out_dir    build
     }
-    # The spice writer may only be given what it needs; the drawing keeps the rest.
+    # The library's shortest gate: analog matching and output resistance,
+    # not the kit's 0.15 um minimum, set it.
     variable min_l_um 0.35
+    # Margins that no rule sets, in microns: between the widest row and the
+    # first spine, around the working area inside the ring, and the slack
+    # added to the row gap.
+    variable spine_gap_um 0.6
+    variable edge_um 0.1
+    variable slack_um 0.05
 }
 
 proc andbias::mosarray::R {name} { andbias::rules::get $name }
@@ -302,6 +309,9 @@ proc andbias::mosarray::row_islands {rows devices dummy_net share_sources} {
 proc andbias::mosarray::mosarray {name args} {
     variable defaults
     variable kinds
+    variable spine_gap_um
+    variable edge_um
+    variable slack_um
     if {[llength $args] == 1} { set args [lindex $args 0] }
     if {[llength $args] % 2} { error "mosarray: parameters must be a dict of key value pairs" }
     dict for {key value} $args {
@@ -366,7 +376,6 @@ proc andbias::mosarray::mosarray {name args} {
     set gate_track_um [expr {max([R mcon.1] + 2 * [R met1.4], $via1_um)}]
     set gate_pitch   [expr {max($gate_track_um + [R met1.2], [R mcon.1] + [R mcon.2])}]
     set spine_um     [expr {max([R met3.1], $via2_um + 2 * [R met3.4])}]
-    set spine_um     [expr {max($spine_um, 0.4)}]
     set spine_pitch  [expr {$spine_um + [R met3.2]}]
 
     set nd [llength $strip_nets]
@@ -382,13 +391,12 @@ proc andbias::mosarray::mosarray {name args} {
     # local interconnect (li.3), and the poly contacts (licon.14, poly.4).
     set tap_half      [expr {[R licon.7] + [R licon.1] / 2.0}]
     set tap_m1        [expr {[R mcon.1] + 2 * [R met1.4]}]
-    set pc_top_below  [expr {($ng - 1) * $gate_pitch - $contact / 2.0}]
     set tap_above_track [expr {max(max($gate_track_um / 2.0 + [R met1.2] + $tap_m1 / 2.0,
                                        [R mcon.1] / 2.0 + [R li.3] + [R licon.1] / 2.0),
                                    max($contact / 2.0 + [R licon.14] + $tap_half - ($ng - 1) * $gate_pitch,
                                        $contact / 2.0 + [R licon.8a] + [R poly.4] + $tap_half - ($ng - 1) * $gate_pitch))}]
     set tap_off       [expr {$gate_top_off - $gate_track_um / 2.0 + $tap_above_track}]
-    set row_gap       [expr {$tap_above_track - $gate_track_um / 2.0 + max($tap_m1 / 2.0, $tap_half) + [R met1.2] + $via1_extra + 0.05}]
+    set row_gap       [expr {$tap_above_track - $gate_track_um / 2.0 + max($tap_m1 / 2.0, $tap_half) + [R met1.2] + $via1_extra + $slack_um}]
     set row_height    [expr {$drain_channel + $below_diff + $w + $gate_top_off + $row_gap}]
 
     set port_order [dict get $p ports]
@@ -407,7 +415,7 @@ proc andbias::mosarray::mosarray {name args} {
     set tap_y {}      ;# centre of each row's tap band
     set x_right 0.0
     set x_left  1e9
-    set tracks {}     ;# {net layer y_centre x_min}
+    set tracks {}     ;# {net drain|gate y_centre row}
     set row_index 0
     foreach isl $row_islands {
         set yb [expr {$row_index * $row_height}]
@@ -469,14 +477,14 @@ proc andbias::mosarray::mosarray {name args} {
     }
 
     # Spines right of the widest row; every track of a row runs to its net's spine.
-    set spine_x0 [expr {$x_right + 0.6}]
+    set spine_x0 [expr {$x_right + $spine_gap_um}]
     set spine_x {}
     set k 0
     foreach net $spine_nets {
         dict set spine_x $net [expr {$spine_x0 + $spine_um / 2.0 + $k * $spine_pitch}]
         incr k
     }
-    set track_left [expr {$x_left - 0.1}]
+    set track_left [expr {$x_left - $edge_um}]
     set y_lo 1e9
     set y_hi -1e9
     set spine_used {}
@@ -510,7 +518,7 @@ proc andbias::mosarray::mosarray {name args} {
     }
 
     # Ring around everything drawn, with the well for p-type devices.
-    set inner [list [expr {$x_left - 0.1}] [expr {-$below_diff}] \
+    set inner [list [expr {$x_left - $edge_um}] [expr {-$below_diff}] \
         [expr {[dict get $spine_x [lindex $spine_nets end]] + $spine_um / 2.0}] \
         [expr {[llength $rows] * $row_height}]]
     set ring_type [expr {[dict get $kind well] eq "nwell" ? "n" : "p"}]

@@ -195,6 +195,7 @@ proc andbias::ring::ring {name args} {
 # The test device: one finger at the centre of the inner area, source strip
 # left, drain strip right, gate contact above; ports D G S on metal 1.
 proc andbias::ring::draw_test_device {test_device inner_w inner_h} {
+    variable clearance_um
     set kind [dict get $andbias::mosarray::kinds [dict get $test_device device]]
     set geo [andbias::mosarray::geometry]
     set l [dict get $test_device l_um]
@@ -205,7 +206,7 @@ proc andbias::ring::draw_test_device {test_device inner_w inner_h} {
     set db [expr {$inner_h / 2.0 - $w / 2.0}]
     set dt [expr {$db + $w}]
     set y_gate [expr {$dt + [dict get $geo pc_offset] + $contact / 2.0}]
-    if {$xg - $end_strip < 0 || $y_gate + 0.3 > $inner_h || $db - 0.3 < 0} {
+    if {$xg - $end_strip < 0 || $y_gate + $clearance_um > $inner_h || $db - $clearance_um < 0} {
         error "inner_w_um, inner_h_um: the inner area is too small for the test device"
     }
     set xc [andbias::mosarray::draw_gate $kind $xg $l $db $dt $y_gate]
@@ -220,7 +221,9 @@ proc andbias::ring::draw_test_device {test_device inner_w inner_h} {
         dict set ports $net [andbias::draw::port_label $net metal1 [expr {$xcs - $half}] $y0 [expr {$xcs + $half}] $y1 \
             [expr {$net eq "D" ? 1 : 3}]]
     }
-    set gate_pad [list [expr {$xc - 0.2}] [expr {$y_gate - $half}] [expr {$xc + 0.2}] [expr {$y_gate + $half}]]
+    # as tall as a via1, and wide enough for metal 1's minimum area (met1.6)
+    set pad_half [expr {max([R mcon.1] / 2.0 + [R met1.5], [R met1.6] / (2 * $half) / 2.0)}]
+    set gate_pad [list [expr {$xc - $pad_half}] [expr {$y_gate - $half}] [expr {$xc + $pad_half}] [expr {$y_gate + $half}]]
     andbias::draw::rect metal1 {*}$gate_pad
     dict set ports G [andbias::draw::port_label G metal1 {*}$gate_pad 2]
     return $ports

@@ -38,6 +38,7 @@ namespace eval andbias::rules {
         met1.3b    0.28  "metal 1 spacing to metal 1 wider than 3 um"
         met1.4     0.03  "metal 1 enclosure of mcon"
         met1.5     0.06  "metal 1 enclosure of mcon, one of two adjacent sides"
+        met1.6     0.083 "metal 1 minimum area, in um2"
         via.1a     0.15  "via1 size"
         via.2      0.17  "via1 spacing"
         via.4a     0.055 "metal 1 enclosure of via1"

@@ -1,0 +1,3 @@
+# .ci/
+
+    bash .ci/run    # what CI runs on a fresh clone: installs and checks the tools, then make test

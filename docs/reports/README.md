@@ -1,0 +1,6 @@
+# docs/reports/
+
+Short reports of sign-off runs, each naming its run (commit and date).
+`primitives.md` is generated after a run of the sweep:
+
+    make && tclsh primitives/report.tcl
