@@ -16,7 +16,7 @@ generate:
 test:
 	tclsh tests/all.tcl
 
-# the model-bin table (andbias/bins.tcl), after a kit update
+# the model-bin table (andbias/bins_table.tcl), after a kit update
 bins:
 	tclsh primitives/model_bins.tcl
 

@@ -9,6 +9,19 @@ namespace eval andbias::draw {
     variable grid_um 0.005
 }
 
+# A primitive's parameters: the caller's dict (given as one word or as key
+# value words) over the primitive's defaults; an unknown key is refused by name.
+proc andbias::draw::parameters {primitive defaults given} {
+    if {[llength $given] == 1} { set given [lindex $given 0] }
+    if {[llength $given] % 2} { error "$primitive: parameters must be a dict of key value pairs" }
+    dict for {key value} $given {
+        if {![dict exists $defaults $key]} {
+            error "$key: not a parameter of $primitive (known: [join [dict keys $defaults] {, }])"
+        }
+    }
+    return [dict merge $defaults $given]
+}
+
 # A coordinate on the manufacturing grid, as text Magic reads in microns.
 proc andbias::draw::snap {x_um} {
     variable grid_um

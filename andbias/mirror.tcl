@@ -7,6 +7,7 @@
 
 package provide andbias::mirror 0.1
 package require andbias::pattern
+package require andbias::draw
 package require andbias::mosarray
 
 namespace eval andbias::mirror {
@@ -44,14 +45,7 @@ proc andbias::mirror::check {p} {
 
 proc andbias::mirror::mirror {name args} {
     variable defaults
-    if {[llength $args] == 1} { set args [lindex $args 0] }
-    if {[llength $args] % 2} { error "mirror: parameters must be a dict of key value pairs" }
-    dict for {key value} $args {
-        if {![dict exists $defaults $key]} {
-            error "$key: not a parameter of mirror (known: [join [dict keys $defaults] {, }])"
-        }
-    }
-    set p [dict merge $defaults $args]
+    set p [andbias::draw::parameters mirror $defaults $args]
     check $p
     set ratio [dict get $p ratio]
     set pattern [andbias::pattern::common_centroid $ratio [dict get $p rows]]

@@ -312,14 +312,7 @@ proc andbias::mosarray::mosarray {name args} {
     variable spine_gap_um
     variable edge_um
     variable slack_um
-    if {[llength $args] == 1} { set args [lindex $args 0] }
-    if {[llength $args] % 2} { error "mosarray: parameters must be a dict of key value pairs" }
-    dict for {key value} $args {
-        if {![dict exists $defaults $key]} {
-            error "$key: not a parameter of mosarray (known: [join [dict keys $defaults] {, }])"
-        }
-    }
-    set p [dict merge $defaults $args]
+    set p [andbias::draw::parameters mosarray $defaults $args]
     check $p
 
     set device    [dict get $p device]

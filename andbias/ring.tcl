@@ -130,13 +130,7 @@ proc andbias::ring::strap_offset {} {
 proc andbias::ring::ring {name args} {
     variable defaults
     variable max_side_um
-    if {[llength $args] == 1} { set args [lindex $args 0] }
-    dict for {key value} $args {
-        if {![dict exists $defaults $key]} {
-            error "$key: not a parameter of ring (known: [join [dict keys $defaults] {, }])"
-        }
-    }
-    set p [dict merge $defaults $args]
+    set p [andbias::draw::parameters ring $defaults $args]
     set type [dict get $p type]
     if {$type ni {p n}} { error "type: expected p (p-tap in p-substrate) or n (n-tap in n-well), got '$type'" }
     foreach key {inner_w_um inner_h_um} {

@@ -1,4 +1,5 @@
-# Tests of the model-bin table (andbias/bins.tcl) and its generator
+# Tests of the model-bin look-ups (andbias/bins.tcl), the generated table
+# (andbias/bins_table.tcl) and its generator
 # (primitives/model_bins.tcl). Run: tclsh tests/bins.test
 # The table check reads the kit's model file; without PDK_ROOT it fails.
 
@@ -175,7 +176,7 @@ test table-current {the committed table is what the generator writes now} -body 
     set channel [open $fresh r]
     set fresh_text [read $channel]
     close $channel
-    set channel [open [file join $root andbias bins.tcl] r]
+    set channel [open [file join $root andbias bins_table.tcl] r]
     set committed_text [read $channel]
     close $channel
     expr {$fresh_text eq $committed_text}

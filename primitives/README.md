@@ -8,5 +8,5 @@ time and pattern results per cell) and two committed, generated files:
 `signoff/primitives.cells.toml` (the cell list) and `benches/mirror.spice` (the
 mirror bench, one ratio error per output of each swept mirror).
 
-    tclsh primitives/model_bins.tcl    # rewrites andbias/bins.tcl from the kit's model file
+    tclsh primitives/model_bins.tcl    # rewrites andbias/bins_table.tcl from the kit's model file
     tclsh primitives/report.tcl        # rewrites docs/reports/primitives.md from the last sign-off run
