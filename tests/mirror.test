@@ -352,6 +352,17 @@ foreach {name kind params} $sweep::entries {
     } -result {}
 }
 
+# Hand calculation of one drawn centroid: a 1:1 mirror on one row draws M1 and
+# M2 as two islands (their drains differ), each finger between an end strip
+# (licon.11 + licon.1 + licon.5c = 0.285 um) and the break (difftap.3 =
+# 0.27 um), so the two finger centres lie L + 2 x 0.285 + 0.27 apart and each
+# centroid sits half of that from the centre: 0.595 um at L 0.35 um.
+test centroid-hand-1-1 "ratio {1 1} on one row: centroids at -+0.595 um, as calculated" -body {
+    set result [andbias::mirror m_hand_1_1 [mirror_params ratio {1 1} rows 1 l_um 0.35]]
+    set c [dict get $result centroids_um]
+    list [dict get $c M1] [dict get $c M2] [dict get $result unit_pitch_um]
+} -result {{-0.595 0.000} {0.595 0.000} 1.190}
+
 # --- mosarray refusals -------------------------------------------------------
 
 set array_base [dict create device nfet_01v8 w_um 1.0 l_um 0.5 \
