@@ -6,117 +6,158 @@
 # that passes does, so that its row is removed. Ends with "N passed, N failed".
 #   tclsh tests/all.tcl            everything
 #   tclsh tests/all.tcl -suites    the suites only
+# Sourced with ::runner_no_main set, it only defines the procs (tests/runner.test).
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
-set magic_rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+namespace eval runner {}
 
-# Rows tests:FILE:CASE of the open list, as glob patterns with their reasons.
-proc listed_misses {root} {
-    set path [file join $root signoff pending]
-    if {![file readable $path]} { error "tests: cannot read $path" }
+# Rows tests:FILE:CASE of the open list's text, as glob patterns with their reasons.
+proc runner::listed_misses {pending_text} {
     set rows {}
-    set f [open $path]
-    foreach line [split [read $f] \n] {
-        if {[regexp {^(tests:\S+)\s*(.*)$} $line -> key reason]} { dict set rows $key $reason }
+    foreach line [split $pending_text \n] {
+        if {[regexp {^tests:} $line]} {
+            if {![regexp {^(tests:[^:\s]+:\S+)\s+(\S.*)$} $line -> key reason]} {
+                error "runner: a tests row must be tests:FILE:CASE and a reason, got '$line'"
+            }
+            dict set rows $key $reason
+        }
     }
-    close $f
     return $rows
 }
 
-# Runs one suite and returns {passed N failed_names {..} summary ok|broken}.
-# Anything short of a tcltest summary line is a broken suite, never a pass;
-# a skipped case counts as failed, since a check that cannot run fails.
-proc run_suite {file magic_rc} {
-    set first [gets [set f [open $file]]]
+# What a suite printed: {passed N failed {names} broken 0|1}. Anything short
+# of a tcltest summary line is a broken suite, never a pass; a skipped case
+# counts as failed, since a check that cannot run fails.
+proc runner::suite_result {output} {
+    set failed {}
+    foreach line [split $output \n] {
+        if {[regexp {^==== (\S+) (FAILED|SKIPPED)} $line -> name]} { lappend failed $name }
+    }
+    if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total passed skipped nfailed]} {
+        return [list passed 0 failed [list "(no tcltest summary)"] broken 1]
+    }
+    # cases failed or skipped without a name in the output count all the same
+    for {set i [llength $failed]} {$i < $nfailed + $skipped} {incr i} { lappend failed "(unnamed $i)" }
+    return [list passed $passed failed $failed broken 0]
+}
+
+# Sorts failing cases ({FILE CASE} pairs, with a broken flag per file) against
+# the listed misses: {listed {keys} unlisted {keys} stale {patterns}}. A broken
+# suite is never a listed miss; a listed pattern that matches no failing case
+# is stale.
+proc runner::classify {failures misses} {
+    set listed {}
+    set unlisted {}
+    set matched {}
+    foreach failure $failures {
+        lassign $failure file case broken
+        set key tests:$file:$case
+        set hit ""
+        dict for {pattern reason} $misses {
+            if {[string match $pattern $key]} { set hit $pattern }
+        }
+        if {$hit ne "" && !$broken} {
+            lappend listed $key
+            dict set matched $hit 1
+        } else {
+            lappend unlisted $key
+        }
+    }
+    set stale {}
+    dict for {pattern reason} $misses {
+        if {![dict exists $matched $pattern]} { lappend stale $pattern }
+    }
+    return [list listed $listed unlisted $unlisted stale $stale]
+}
+
+# A sign-off run counts as passed only if its last line is SIGNOFF PASS, or
+# SIGNOFF OPEN (every failure on the open list); FAIL, ERROR, PARTIAL, a crash
+# or no verdict at all fail.
+proc runner::verdict_ok {output} {
+    set last [lindex [split [string trim $output] \n] end]
+    return [regexp {^SIGNOFF (PASS|OPEN)\M} $last]
+}
+
+proc runner::run_suite {file magic_rc} {
+    set f [open $file]
+    set first [gets $f]
     close $f
     if {[string match "*needs: magic*" $first]} {
         # Magic sources only a .tcl file named on its command line, so the
         # suite is sourced from standard input
-        set status [catch {exec magic -dnull -noconsole -rcfile $magic_rc << "source $file\n" 2>@1} output]
+        catch {exec magic -dnull -noconsole -rcfile $magic_rc << "source $file\n" 2>@1} output
     } else {
-        set status [catch {exec tclsh $file 2>@1} output]
+        catch {exec tclsh $file 2>@1} output
     }
-    set failed {}
-    foreach line [split $output \n] {
-        if {[regexp {^==== (\S+) FAILED} $line -> name]} { lappend failed $name }
-        if {[regexp {^==== (\S+) SKIPPED} $line -> name]} { lappend failed $name }
-    }
-    set name [file tail $file]
-    if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total passed skipped nfailed]} {
-        puts $output
-        return [list passed 0 failed [list "(no tcltest summary)"] broken 1]
-    }
-    if {$nfailed + $skipped != [llength $failed]} {
-        # cases failed or skipped without a name in the output: count them anyway
-        for {set i [llength $failed]} {$i < $nfailed + $skipped} {incr i} { lappend failed "(unnamed $i)" }
-    }
-    if {[llength $failed]} { puts $output }
-    return [list passed $passed failed $failed broken 0]
+    set result [suite_result $output]
+    if {[llength [dict get $result failed]]} { puts $output }
+    return $result
 }
 
-proc run_step {label command} {
-    puts "---- $label: $command"
-    set status [catch {exec {*}$command >@stdout 2>@stderr} message]
-    if {$status} { puts "---- $label failed: $message" }
-    return [expr {!$status}]
-}
+proc runner::main {root argv} {
+    cd $root
+    set magic_rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set path [file join $root signoff pending]
+    if {![file readable $path]} { error "runner: cannot read $path" }
+    set f [open $path]
+    set misses [listed_misses [read $f]]
+    close $f
 
-set misses [listed_misses $root]
-set seen_miss {}
-set passed 0
-set failed 0
-set failures {}
-foreach file [lsort [glob -directory [file join $root tests] *.test]] {
-    set name [file tail $file]
-    set result [run_suite $file $magic_rc]
-    incr passed [dict get $result passed]
-    set own_failed 0
-    foreach case [dict get $result failed] {
-        set key tests:$name:$case
-        set listed ""
-        dict for {pattern reason} $misses {
-            if {[string match $pattern $key]} { set listed $pattern }
+    set passed 0
+    set failures {}
+    foreach file [lsort [glob -directory [file join $root tests] *.test]] {
+        set name [file tail $file]
+        set result [run_suite $file $magic_rc]
+        incr passed [dict get $result passed]
+        foreach case [dict get $result failed] {
+            lappend failures [list $name $case [dict get $result broken]]
         }
-        if {$listed ne "" && ![dict get $result broken]} {
-            puts "listed miss: $key ([dict get $misses $listed])"
-            dict set seen_miss $listed 1
-        } else {
-            incr failed
-            incr own_failed
-            lappend failures $key
-        }
+        puts [format "%-24s %4d passed, %d failed" $name [dict get $result passed] \
+            [llength [dict get $result failed]]]
     }
-    puts [format "%-24s %4d passed, %d failed" $name [dict get $result passed] $own_failed]
-}
-# A listed miss whose case now passes makes the run fail: its row must go.
-dict for {pattern reason} $misses {
-    if {![dict exists $seen_miss $pattern]} {
+    set sorted [classify $failures $misses]
+    foreach key [dict get $sorted listed] {
+        puts "listed miss: $key"
+    }
+    foreach pattern [dict get $sorted stale] {
         puts "stale listed miss: $pattern passes or does not exist; remove its row from signoff/pending"
-        incr failed
-        lappend failures $pattern
     }
-}
+    set failed [expr {[llength [dict get $sorted unlisted]] + [llength [dict get $sorted stale]]}]
+    set failing [concat [dict get $sorted unlisted] [dict get $sorted stale]]
 
-if {[lindex $argv 0] ne "-suites"} {
-    # generation of everything sign-off judges: build/ is never committed
-    if {[run_step generate {make generate}]} { incr passed } else { incr failed; lappend failures generate }
-    foreach config [lsort [glob -directory [file join $root signoff] *.toml]] {
-        if {[string match *.limits.toml $config] || [string match *.cells.toml $config]} continue
-        set config [file join signoff [file tail $config]]
-        puts "---- signoff run $config"
-        set status [catch {exec signoff run $config 2>@1} output]
-        puts $output
-        set last [lindex [split [string trim $output] \n] end]
-        if {[regexp {^SIGNOFF (PASS|OPEN)\y} $last]} {
-            incr passed
-        } else {
+    if {[lindex $argv 0] ne "-suites"} {
+        # generation of everything sign-off judges: build/ is never committed
+        puts "---- make generate"
+        if {[catch {exec make generate >@stdout 2>@stderr} message]} {
+            puts "---- make generate failed: $message"
             incr failed
-            lappend failures "signoff:$config"
+            lappend failing generate
+        } else {
+            incr passed
+        }
+        foreach config [lsort [glob -directory [file join $root signoff] *.toml]] {
+            if {[string match *.limits.toml $config] || [string match *.cells.toml $config]} continue
+            set config [file join signoff [file tail $config]]
+            puts "---- signoff run $config"
+            catch {exec signoff run $config 2>@1} output
+            puts $output
+            if {[verdict_ok $output]} {
+                incr passed
+            } else {
+                incr failed
+                lappend failing "signoff:$config"
+            }
         }
     }
+    if {[llength $failing]} { puts "failing: [join $failing {, }]" }
+    puts "$passed passed, $failed failed"
+    return $failed
 }
 
-if {[llength $failures]} { puts "failing: [join $failures {, }]" }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+if {![info exists ::runner_no_main]} {
+    if {[catch {runner::main [file dirname [file dirname [file normalize [info script]]]] $argv} failed]} {
+        puts "runner: $failed"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+    exit [expr {$failed > 0}]
+}
