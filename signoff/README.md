@@ -9,3 +9,8 @@ copied unchanged (`rsync -rl --exclude pending` from the shared lock).
 open list: every row, cell, bench and fault of the statement of work that is not
 built or not met yet; only rows of the locked list may stand in it, narrowed or
 dropped, plus 'tool:' rows.
+
+While the reference has only a schematic (`layout = ""` in `iref.toml`, release
+2), its drc, lvs, pex, lef, rebuilt and faults checks are not applicable: their
+rows are dropped from `pending` then, and put back (they stay on the locked
+list) as soon as the layout exists and something under them fails.
