@@ -90,7 +90,12 @@ proc report::main {argv} {
         dict set logs $corner [read_file [file join $run_dir spec mirror $corner run.log]]
     }
     set mirror [mirror_figures $deck $logs]
-    set commit [string trim [exec git -C $root describe --always --dirty]]
+    # the commit the run was made on; "-dirty" if a tracked file other than
+    # the reports themselves differed from it
+    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+    if {[string trim [exec git -C $root status --porcelain --untracked-files=no -- . :(exclude)docs/reports]] ne ""} {
+        append commit -dirty
+    }
     set date [clock format [file mtime [file join $run_dir report.json]] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
     set seconds 0.0
     dict for {check body} $checks {
