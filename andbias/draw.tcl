@@ -70,22 +70,9 @@ proc andbias::draw::save_cell {name dir} {
     return $path.mag
 }
 
-# Magic's DRC error count of the cell being edited, with each kind of error
-# and its count: {total N errors {why count ...}}.
-proc andbias::draw::drc_count {} {
-    magic::select top cell
-    magic::drc check
-    magic::drc catchup
-    set errors {}
-    set total 0
-    foreach {why boxes} [magic::drc listall why] {
-        lappend errors $why [llength $boxes]
-        incr total [llength $boxes]
-    }
-    return [list total $total errors $errors]
-}
-
-# The first few places of each kind of DRC error, in microns, for debugging.
+# Magic's DRC errors of the cell being edited: each kind with its first few
+# places, in microns; empty when the cell is clean. A drawing aid for new
+# primitives; sign-off runs the full decks.
 proc andbias::draw::drc_places {{per_kind 3}} {
     variable grid_um
     magic::select top cell
