@@ -1,6 +1,7 @@
 # andbias::bench: the bench decks of the sweep, and the reader of their figures.
 
 package provide andbias::bench 0.1
+package require andbias::spice
 
 namespace eval andbias::bench {
     namespace export mirror_deck diffpair_deck divider_deck pnparray_deck biasbus_deck parse_figures
@@ -88,6 +89,9 @@ proc andbias::bench::check_mirror {mirror} {
     if {![dict exists $mirror_rail $device]} {
         error "device: \"$device\" in mirror $name is not one of [join [dict keys $mirror_rail] {, }]"
     }
+    if {[dict exists $mirror tile] && ![dict exists $mirror prefix]} {
+        error "prefix: mirror $name is a member of tile [dict get $mirror tile] but gives no prefix"
+    }
     set ratio [dict get $mirror ratio]
     if {[catch {llength $ratio} units] || $units < 2} {
         error "ratio: \"$ratio\" in mirror $name must list at least 2 devices (reference first)"
@@ -104,7 +108,9 @@ proc andbias::bench::check_mirror {mirror} {
 # ratio error in percent printed as "ratio_err_pct = VALUE".
 #   mirrors: list of dicts {name CELL device nfet_01v8|pfet_01v8|pfet_01v8_lvt
 #            ratio {UNITS...}}, the reference device first; other keys are ignored.
-#            The cell's ports are D1 .. Dn G S B.
+#            The cell's ports are D1 .. Dn G S B. A member of a tile also gives
+#            tile (the tile's cell) and prefix (its name in the tile), and the
+#            tile is placed once, its ports as andbias::spice::tile_ports orders them.
 # Returns the deck text, ending in ".end" and a newline.
 proc andbias::bench::mirror_deck {mirrors {generator andbias::bench::mirror_deck}} {
     variable mirror_rail
@@ -130,6 +136,7 @@ proc andbias::bench::mirror_deck {mirrors {generator andbias::bench::mirror_deck
     lappend deck "* Both currents are read with the sense that makes them positive in a working mirror."
     lappend deck "Vdd vdd 0 {vdd}"
     set measures {}
+    set tiles {}
 
     foreach mirror $mirrors {
         set cell [dict get $mirror name]
@@ -147,7 +154,13 @@ proc andbias::bench::mirror_deck {mirrors {generator andbias::bench::mirror_deck
             lappend ports ${p}_d$k
         }
         lappend ports ${p}_d1 $rail $rail
-        lappend deck "x_$p [join $ports] $cell"
+        if {[dict exists $mirror tile]} {
+            # a member of a tile: the tile is placed once, below
+            dict lappend tiles [dict get $mirror tile] [dict create prefix [dict get $mirror prefix] \
+                device $device ports [andbias::spice::primitive_ports mirror $mirror] nets $ports]
+        } else {
+            lappend deck "x_$p [join $ports] $cell"
+        }
         # nfet: the reference current flows from vdd into d1; pfet: out of d1 to ground.
         # The 0 V source sits so that this current enters its + node.
         if {$rail eq "0"} {
@@ -175,6 +188,40 @@ proc andbias::bench::mirror_deck {mirrors {generator andbias::bench::mirror_deck
             lappend measures "let ratio_err_pct = 100 * (i(v_${p}_d$k) / i(v_${p}_ref) / ($out_units / $ref_units) - 1)"
             lappend measures "print ratio_err_pct"
         }
+    }
+
+    # Each tile once, every member port on the net its mirror's lines use.
+    # ngspice 45 reads a node named like a .param (vdd) as that parameter,
+    # {vdd}, from the 100th node of an instance on, and leaves it floating:
+    # the tiles take the supply through a net of another name.
+    if {[dict size $tiles]} {
+        lappend deck "" "* the supply of the tiles, under a name that is no parameter's" "v_vdd_tile vdd_tile vdd 0"
+    }
+    dict for {tile members} $tiles {
+        set layout [andbias::spice::tile_ports $members]
+        set nets {}
+        foreach member $members {
+            foreach port [dict get $member ports] net [dict get $member nets] {
+                dict set nets [dict get $member prefix] $port $net
+            }
+        }
+        lappend deck ""
+        lappend deck "* $tile: a tile of [llength $members] mirrors, each with the lines above"
+        # one continuation line per member
+        lappend deck "x_[string tolower $tile]"
+        set line {}
+        set previous ""
+        foreach entry [dict get $layout ports] {
+            lassign $entry port prefix member_port
+            if {$prefix ne $previous && [llength $line]} {
+                lappend deck "+ [join $line]"
+                set line {}
+            }
+            set net [dict get $nets $prefix $member_port]
+            lappend line [expr {$net eq "vdd" ? "vdd_tile" : $net}]
+            set previous $prefix
+        }
+        lappend deck "+ [join $line]" "+ $tile"
     }
 
     lappend deck {*}[control_lines op $measures]

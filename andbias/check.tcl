@@ -98,7 +98,7 @@ proc andbias::check::parse_mag {text} {
             continue
         }
         if {[regexp {^timestamp -?\d+$} $line]
-            || [regexp {^use \S+ \S+( \S+)?$} $line]
+            || [regexp {^use \S+ +\S+( +\S+)?$} $line]
             || [regexp {^(transform|array) -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ -?\d+$} $line]
             || [regexp {^box -?\d+ -?\d+ -?\d+ -?\d+$} $line]} {
             continue
@@ -844,9 +844,11 @@ proc andbias::check::check_file {cell path {expected {}}} {
 
     set here [pwd]
     set search [magic::path search]
+    # subcells are read from the cell's own folder, named before the cd
+    set folder [file dirname [file normalize $path]]
     try {
         cd $work
-        magic::path search "$search [file dirname [file normalize $path]]"
+        magic::path search "$search $folder"
         magic::load $source -silent
         magic::flatten $flat
         magic::load $flat -silent

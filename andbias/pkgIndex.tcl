@@ -14,6 +14,7 @@ foreach {part file} {
     andbias::bench   bench.tcl
     andbias::check   check.tcl
     andbias::biasbus biasbus.tcl
+    andbias::tile    tile.tcl
 } {
     package ifneeded $part 0.1 [list source [file join $dir $file]]
 }

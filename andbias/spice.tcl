@@ -230,3 +230,81 @@ proc andbias::spice::bus_text {name p} {
 proc andbias::spice::write_bus {name dir p} {
     return [write_file $name $dir [bus_text $name $p]]
 }
+
+namespace eval andbias::spice {
+    # Devices whose body is the p-substrate: every member's body port of such
+    # a device is one net in a tile, joined under the port's own name.
+    variable substrate_devices {nfet_01v8}
+    variable body_port B
+}
+
+# The ports of a MOS primitive's subcircuit, in order, from its kind and
+# parameters: a mirror's D1 .. Dn G S B, a pair's D1 D2 G1 G2 S B.
+proc andbias::spice::primitive_ports {kind p} {
+    switch -- $kind {
+        mirror {
+            set ports {}
+            for {set k 1} {$k <= [llength [dict get $p ratio]]} {incr k} { lappend ports D$k }
+            return [concat $ports G S B]
+        }
+        diffpair { return {D1 D2 G1 G2 S B} }
+        default { error "kind: expected mirror or diffpair, got '$kind'" }
+    }
+}
+
+# The ports of a tile and the nets of its members, from the members (dicts
+# prefix device ports, ports in their subcircuit's order): {ports {{port
+# prefix member_port} ...} nets {prefix {net ...}}}. Each member port is
+# the tile's port PREFIX_PORT, except the body port of a member on the
+# p-substrate: those are one net, the tile's port named after the body
+# port, listed where it first appears.
+proc andbias::spice::tile_ports {members} {
+    variable substrate_devices
+    variable body_port
+    set ports {}
+    set nets {}
+    set joined 0
+    foreach member $members {
+        set prefix [dict get $member prefix]
+        set member_nets {}
+        foreach port [dict get $member ports] {
+            if {$port eq $body_port && [dict get $member device] in $substrate_devices} {
+                if {!$joined} { lappend ports [list $body_port $prefix $port] }
+                set joined 1
+                lappend member_nets $body_port
+                continue
+            }
+            lappend ports [list ${prefix}_$port $prefix $port]
+            lappend member_nets ${prefix}_$port
+        }
+        dict set nets $prefix $member_nets
+    }
+    return [dict create ports $ports nets $nets]
+}
+
+# The tile's subcircuit text: each member's subcircuit as its primitive
+# wrote it, then the tile with one instance per member. cells is a list of
+# {prefix cell}; layout is what andbias::spice::tile_ports returns.
+proc andbias::spice::tile_text {name member_texts cells layout} {
+    set text [header $name andbias::spice::write_tile]
+    foreach member_text $member_texts { append text "\n$member_text" }
+    set ports [lmap entry [dict get $layout ports] { lindex $entry 0 }]
+    append text "\n.subckt $name [join $ports { }]\n"
+    foreach pair $cells {
+        lassign $pair prefix cell
+        append text "X$prefix [join [dict get $layout nets $prefix] { }] $cell\n"
+    }
+    append text ".ends $name\n"
+    return $text
+}
+
+# Writes the tile's subcircuit file from the files its members wrote.
+proc andbias::spice::write_tile {name dir member_files cells layout} {
+    set texts {}
+    foreach path $member_files {
+        set f [open $path]
+        lappend texts [read $f]
+        close $f
+    }
+    return [write_file $name $dir [tile_text $name $texts $cells $layout]]
+}

@@ -4,7 +4,7 @@ Design review table
 This table holds one row for each finding of every design review of the plan
 ("andbias: architecture", section 5). These are the plan's own review and the
 review of the first change, both in "andbias: design review of the plan", the
-second review of the plan, and the cases of issue 6. Each row gives the failing
+second review of the plan, and the cases of issues 6 and 13. Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that
 covers it.
 
@@ -429,10 +429,11 @@ names the cases of rows I6.4 and I6.1.
        NPC keeps npc.2 (0.27 um) with licon.15 around each contact, which
        no longer relies on Magic's bridging.
      - Covered. The sweep cell ``mirror_n_w0p425_l0p355_1_3`` and the
-       size-grid cells ``grid_{n,p,lvt}_wW_lL`` (every L from 0.35 to
-       0.40 um by every W from 0.42 to 0.47 um in 5 nm steps, for each device
-       type, 363 cells) pass drc, lvs, pex and mirror_ratio in
-       ``signoff run signoff/primitives.toml`` (the primitives report).
+       size grid (every L from 0.35 to 0.40 um by every W from 0.42 to
+       0.47 um in 5 nm steps, for each device type, 363 mirrors in the
+       tiles ``grid_n``, ``grid_p`` and ``grid_lvt``) pass drc, lvs, pex and
+       mirror_ratio in ``signoff run signoff/primitives.toml`` (the
+       primitives report).
        ``tests/mirror.test`` refuses a rectangle edge half a step off the
        grid and draws thirteen irregular sizes with no error in Magic's
        DRC.
@@ -481,3 +482,57 @@ names the cases of rows I6.4 and I6.1.
      - Covered. A test in ``tests/bench.test`` runs the deck with a
        hand-written broken cell (``tests/cases/``) beside good ones and shows that the good cells'
        figures move by less than 0.01 %.
+
+
+Issue 13
+--------
+
+The primitive sign-off took too long for a machine of two cores, and the
+changes that shortened it found two faults of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - I13.1
+     - A clean-clone ``.ci/run`` of 43d8767 took 1336 s pinned to two cores,
+       most of it in ``signoff run signoff/primitives.toml``. The size grid's
+       363 cells, each its own cell, cost a tool start in every check, and the
+       reference's sign-off still has to fit in the same hour.
+     - medium
+     - The size grid is one tile per device type: ``andbias::tile`` places
+       the 121 mirrors of each type whole, each with its own ring and ports,
+       at rule spacing in one cell. No size leaves the grid.
+     - Covered. ``tests/tile.test`` reads the sizes each tile holds from its
+       layout and compares them with the grid, and fails a copy with a member
+       taken out or placed twice. The times before and after are in the
+       primitives report.
+   * - I13.2
+     - ngspice 45 reads a node named like a ``.param`` (``vdd``) as that
+       parameter, ``{vdd}``, from the 100th node of a subcircuit instance on,
+       and leaves that node floating. In the first tiled run the sources of
+       the later pfet members floated near 1.2 V, and mirror_ratio read
+       +6.1 % on ``grid_p_w0p46_l0p355`` at tt.
+     - high
+     - The mirror deck gives every tile its supply through ``vdd_tile``,
+       joined to ``vdd`` by a 0 V source.
+     - Covered. ``tests/bench.test`` runs a stand-in tile of 25 pfet members
+       (125 ports) whose copies hold only with their sources on the supply;
+       it fails with the deck's net named ``vdd``.
+   * - I13.3
+     - The layout check refused a cell with subcells: Magic 8.3 writes two
+       spaces in a ``use`` line, which its reader did not take. Given a
+       relative path, it also looked for the subcells from its own work
+       folder.
+     - medium
+     - The reader takes the line as Magic writes it, and the subcells' folder
+       is named before the check changes folder.
+     - Covered. ``tests/check.test`` reads such a line and checks a tile
+       named by a relative path; ``make check`` judges every array of the
+       three tiles.
+

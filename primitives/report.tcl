@@ -183,31 +183,70 @@ proc report::item_status {checks check cell} {
     return "not run"
 }
 
-# One row per device type of the size grid (cells named grid_TYPE_w..._l...):
-# {type {cells N drc N lvs N pex N worst {corner {value cell}}}}.
-proc report::grid_summary {cells checks figures {layout_check {}}} {
+# Arrays the layout check passed in each cell, from build/check.tsv: {cell
+# {passed N arrays N}}.
+proc report::check_arrays {tsv_text} {
+    set counts {}
+    foreach row [lrange [split [string trim $tsv_text] \n] 1 end] {
+        set fields [split $row \t]
+        if {[llength $fields] != 3 || [lindex $fields 1] ni {0 1}} { error "report: garbled check row '$row'" }
+        lassign $fields cell passed
+        if {![dict exists $counts $cell]} { dict set counts $cell {passed 0 arrays 0} }
+        dict set counts $cell arrays [expr {[dict get $counts $cell arrays] + 1}]
+        dict set counts $cell passed [expr {[dict get $counts $cell passed] + $passed}]
+    }
+    return $counts
+}
+
+# One row per tile of the size grid (cells named grid_TYPE, whose members'
+# figures are named grid_TYPE_w..._l...): {type {tile NAME members N drc S
+# lvs S pex S layout {passed N arrays N} worst {corner {value member}}}}.
+proc report::grid_summary {cells checks figures {arrays {}}} {
     set summary {}
     foreach cell $cells {
-        if {![regexp {^grid_([a-z]+)_w} $cell -> type]} continue
-        if {![dict exists $summary $type]} {
-            dict set summary $type [dict create cells 0 drc 0 lvs 0 pex 0 layout 0 worst {}]
-        }
-        dict with summary $type {
-            incr cells
-            foreach check {drc lvs pex} {
-                if {[item_status $checks $check $cell] eq "pass"} { incr $check }
-            }
-            if {[dict exists $layout_check $cell] && [dict get $layout_check $cell] eq "pass"} { incr layout }
-        }
-        if {![dict exists $figures $cell]} { error "report: grid cell $cell has no mirror figure" }
-        dict for {corner value} [cell_worst [dict get $figures $cell]] {
-            set old [dict get $summary $type worst]
-            if {![dict exists $old $corner] || abs($value) > abs([lindex [dict get $old $corner] 0])} {
-                dict set summary $type worst $corner [list $value $cell]
+        if {![regexp {^grid_([a-z]+)$} $cell -> type]} continue
+        set members [lsort [lsearch -all -inline -regexp [dict keys $figures] "^${cell}_w"]]
+        if {[llength $members] == 0} { error "report: grid tile $cell has no mirror figure" }
+        set row [dict create tile $cell members [llength $members] worst {}]
+        foreach check {drc lvs pex} { dict set row $check [item_status $checks $check $cell] }
+        dict set row layout [expr {[dict exists $arrays $cell] ? [dict get $arrays $cell] : {passed 0 arrays 0}}]
+        foreach member $members {
+            dict for {corner value} [cell_worst [dict get $figures $member]] {
+                set old [dict get $row worst]
+                if {![dict exists $old $corner] || abs($value) > abs([lindex [dict get $old $corner] 0])} {
+                    dict set row worst $corner [list $value $member]
+                }
             }
         }
+        dict set summary $type $row
     }
     return $summary
+}
+
+# The table of sign-off times before and after a change, from the TSV that
+# records them: a header line, then one run a line. A line whose count of
+# fields differs from the header's, or whose seconds are not numbers, is an
+# error; "-" stands for a figure the run did not record.
+proc report::times_table {tsv_text} {
+    set lines {}
+    foreach line [split [string trim $tsv_text] \n] {
+        if {$line ne "" && [string index $line 0] ne "#"} { lappend lines $line }
+    }
+    if {[llength $lines] < 2} { error "report: the times table has no run" }
+    set header [split [lindex $lines 0] \t]
+    if {[lrange $header 0 2] ne {run commit cores}} {
+        error "report: the times table must start with run, commit and cores, got '[lindex $lines 0]'"
+    }
+    set out "| [join $header { | }] |\n|[string repeat ---| [llength $header]]\n"
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $header]} { error "report: garbled times row '$line'" }
+        foreach value [lrange $fields 2 end] {
+            if {$value ne "-" && ![string is double -strict $value]} { error "report: garbled times row '$line'" }
+        }
+        append out "| [join $fields { | }] |\n"
+    }
+    return $out
 }
 
 # The limit of a bench's row as text.
@@ -226,7 +265,8 @@ proc report::main {argv} {
     set report [json::json2dict [read_file [file join $run_dir report.json]]]
     set checks [dict get $report checks]
     set areas [dict get $report figures]
-    set layout_check [check_status [read_file [file join $root build check.tsv]]]
+    set check_text [read_file [file join $root build check.tsv]]
+    set layout_check [check_status $check_text]
     set sweep_rows [lrange [split [string trim [read_file [file join $root build sweep.tsv]]] \n] 1 end]
     set benches [benches [read_file [file join $root signoff primitives.toml]] \
         [read_file [file join $root signoff primitives.limits.toml]]]
@@ -304,17 +344,19 @@ proc report::main {argv} {
 
     # the size grid
     if {[dict exists $figures mirror]} {
-        set grid [grid_summary $cells $checks [dict get $figures mirror] $layout_check]
+        set grid [grid_summary $cells $checks [dict get $figures mirror] [check_arrays $check_text]]
         if {[dict size $grid]} {
-            append out "\nThe size grid: 1:1 mirrors on one row, every L from 0.35 to 0.40 um by every W from 0.42 to 0.47 um in 5 nm steps.\n\n"
-            append out "| device | cells | drc pass | lvs pass | pex pass | layout check pass | worst ratio_err_pct [join $corners { | }] |\n"
-            append out "|---|---|---|---|---|---|---|---|---|\n"
+            append out "\nThe size grid: 1:1 mirrors on one row, every L from 0.35 to 0.40 um by every W from 0.42 to 0.47 um in 5 nm steps, "
+            append out "each mirror with its own ring and ports, in one tile per device type.\n\n"
+            append out "| device | tile | mirrors | drc | lvs | pex | layout check, arrays passed | worst ratio_err_pct [join $corners { | }] |\n"
+            append out "|---|---|---|---|---|---|---|[string repeat ---| [llength $corners]]\n"
             dict for {type row} $grid {
                 set worst [lmap corner $corners {
                     lassign [dict get $row worst $corner] value cell
                     format "%+.3f (%s)" $value $cell
                 }]
-                append out "| $type | [dict get $row cells] | [dict get $row drc] | [dict get $row lvs] | [dict get $row pex] | [dict get $row layout] | [join $worst { | }] |\n"
+                set layout "[dict get $row layout passed] of [dict get $row layout arrays]"
+                append out "| $type | [dict get $row tile] | [dict get $row members] | [dict get $row drc] | [dict get $row lvs] | [dict get $row pex] | $layout | [join $worst { | }] |\n"
             }
         }
     }
@@ -332,6 +374,14 @@ proc report::main {argv} {
             }
         }
     }
+
+    # times before and after, as recorded
+    set times [file join $root doc reports primitives-times.tsv]
+    append out "\nSign-off times on two cores, each run of `bash .ci/run` on a clean clone pinned with "
+    append out "`taskset` to two cores (seconds of each check as its report.json sums them over the "
+    append out "cells, the wall time of the sign-off run and of the whole of `.ci/run`, and the peak "
+    append out "memory of the mirror bench's ngspice run, the largest), from `doc/reports/primitives-times.tsv`:\n\n"
+    append out [times_table [read_file $times]]
 
     # check times
     append out "\nCheck times of this run:\n\n| check | status | seconds |\n|---|---|---|\n"

@@ -85,7 +85,8 @@ namespace eval sweep {
         divider_w5p73_l60_1_1_separate divider {device res_xhigh_po w_um 5.73 l_um 60.0 ratio {1 1}     rows 2 separate 1}
     }
     # Size grid: every L and W of these ranges in 5 nm steps, for each
-    # device type, as a 1:1 mirror on one row.
+    # device type, as a 1:1 mirror on one row. The mirrors of one device type
+    # are one tile, a cell that sign-off judges at one tool start per check.
     variable grid_l_um {0.35 0.40}
     variable grid_w_um {0.42 0.47}
     variable grid_step_um 0.005
@@ -98,6 +99,7 @@ namespace eval sweep {
         mosarray {device w_um l_um devices grid dummy_net body_net ports}
         diffpair {device w_um l_um fingers rows}
         divider  {device w_um l_um ratio rows}
+        tile     {members}
     }
 
     # Bias buses: 2 to 8 lines, 10 to 1000 um long, line widths 0.3 and 1 um
@@ -146,8 +148,9 @@ proc sweep::size_name {x_um} {
     return [string map {. p} [andbias::spice::number $x_um]]
 }
 
-# The entries of the size grid.
-proc sweep::grid_entries {} {
+# The sizes of the size grid: {device w_um l_um} for each device type, L
+# and W, in that order.
+proc sweep::grid_sizes {} {
     variable grid_l_um
     variable grid_w_um
     variable grid_step_um
@@ -162,12 +165,94 @@ proc sweep::grid_entries {} {
             set l [andbias::spice::number [expr {$l_first + $i * $grid_step_um}]]
             for {set j 0} {$j <= $w_steps} {incr j} {
                 set w [andbias::spice::number [expr {$w_first + $j * $grid_step_um}]]
-                lappend entries grid_${short}_w[size_name $w]_l[size_name $l] mirror \
-                    [dict create device $device w_um $w l_um $l ratio {1 1} rows 1]
+                lappend entries [list $device $w $l]
             }
         }
     }
     return $entries
+}
+
+# The entries of the size grid: one tile of 1:1 mirrors per device type,
+# a row of the tile for each L. A member's cell is the tile's name and its
+# prefix, grid_n_w0p42_l0p35.
+proc sweep::grid_entries {} {
+    variable grid_devices
+    variable grid_w_um
+    variable grid_step_um
+    lassign $grid_w_um w_first w_last
+    set columns [expr {round(($w_last - $w_first) / $grid_step_um) + 1}]
+    set entries {}
+    foreach {short device} $grid_devices {
+        set members {}
+        foreach size [grid_sizes] {
+            lassign $size size_device w l
+            if {$size_device ne $device} continue
+            lappend members [list w[size_name $w]_l[size_name $l] mirror \
+                [dict create device $device w_um $w l_um $l ratio {1 1} rows 1]]
+        }
+        lappend entries grid_$short tile [dict create members $members columns $columns]
+    }
+    return $entries
+}
+
+namespace eval sweep {
+    # What a gate layer of a .mag holds, and the unit of its coordinates
+    # before magscale: sky130A's .mag files count in 0.01 um.
+    variable gate_layers {nmos nfet_01v8 pmos pfet_01v8 pmoslvt pfet_01v8_lvt}
+    variable mag_unit_um 0.01
+}
+
+# The sizes a tile holds, read from its layout as drawn: one {device w_um
+# l_um} for each member placed in build/mag/TILE.mag, from the gates of the
+# member's own .mag. A member whose gates are of more than one size, or that
+# has none, is an error, and so is a tile that places no member.
+proc sweep::tile_sizes {mag_dir tile} {
+    variable gate_layers
+    variable mag_unit_um
+    package require andbias::check
+    set text [andbias::check::read_text [file join $mag_dir $tile.mag]]
+    andbias::check::parse_mag $text
+    set sizes {}
+    foreach line [split $text \n] {
+        if {![regexp {^use (\S+) +\S+} $line -> cell]} continue
+        set mag [andbias::check::parse_mag [andbias::check::read_text [file join $mag_dir $cell.mag]]]
+        lassign [dict get $mag magscale] num den
+        set unit [expr {$mag_unit_um * $num / $den}]
+        set found {}
+        dict for {layer device} $gate_layers {
+            if {![dict exists $mag layers $layer]} continue
+            foreach rect [dict get $mag layers $layer] {
+                lassign $rect x1 y1 x2 y2
+                # fingers stand upright: the gate's length runs along x
+                set size [list $device [andbias::spice::number [expr {($y2 - $y1) * $unit}]] \
+                    [andbias::spice::number [expr {($x2 - $x1) * $unit}]]]
+                if {$size ni $found} { lappend found $size }
+            }
+        }
+        if {[llength $found] != 1} {
+            error "sweep: member $cell of $tile has gates of [llength $found] sizes: [join $found {, }]"
+        }
+        lappend sizes [lindex $found 0]
+    }
+    if {[llength $sizes] == 0} { error "sweep: tile $tile places no member" }
+    return $sizes
+}
+
+# Compares the sizes a tile holds with the sizes it should hold: an error
+# names each size missing, repeated or not asked for. Returns the count.
+proc sweep::compare_sizes {found expected} {
+    set counts {}
+    foreach size $found { dict incr counts $size }
+    set problems {}
+    foreach size $expected {
+        if {![dict exists $counts $size]} { lappend problems "missing {$size}" }
+    }
+    dict for {size count} $counts {
+        if {$count > 1} { lappend problems "repeated $count times {$size}" }
+        if {$size ni $expected} { lappend problems "not in the grid {$size}" }
+    }
+    if {[llength $problems]} { error "sweep: [join $problems {; }]" }
+    return [llength $found]
 }
 
 # Every entry of the sweep: the list above, then the size grid.
@@ -220,6 +305,16 @@ proc sweep::bench_deck {entries kind writer {defaults {}}} {
     package require andbias::bench
     set cells {}
     foreach {name entry_kind params} $entries {
+        if {$entry_kind eq "tile"} {
+            # each member of its kind, named by its own cell, with its tile
+            foreach member [dict get $params members] {
+                lassign $member prefix member_kind member_params
+                if {$member_kind ne $kind} continue
+                lappend cells [dict merge $defaults $member_params \
+                    [list name ${name}_$prefix tile $name prefix $prefix]]
+            }
+            continue
+        }
         if {$entry_kind ne $kind} continue
         lappend cells [dict merge $defaults $params [list name $name]]
     }

@@ -16,6 +16,7 @@ if {[catch {
     package require andbias::mirror
     package require andbias::ring
     package require andbias::divider
+    package require andbias::tile
     set ::check_no_main 1
     source [file join $root primitives check.tcl]
 } message]} {
@@ -82,6 +83,12 @@ test parse-magic-lines "lines Magic writes for subcells, flabels, ports and prop
     set mag [andbias::check::parse_mag $text]
     list [dict get $mag layers] [dict get $mag labels] [dict get $mag sections]
 } -result {{checkpaint {{-10 -10 10 10}} metal1 {{0 0 4 4}}} {{VDD metal1 0 0 4 4 1} {X metal1 0 0 4 4 {}}} {checkpaint 5 metal1 7}}
+
+test parse-use-two-spaces "a subcell's use line as Magic 8.3 writes it, two spaces before the use name, is read" -body {
+    set text "magic\ntech sky130A\nmagscale 1 2\n<< metal1 >>\nrect 0 0 4 4\nuse sub  sub_0\ntimestamp 1\n"
+    append text "transform 1 0 0 0 1 0\nbox 0 0 4 4\n<< end >>\n"
+    dict get [andbias::check::parse_mag $text] layers
+} -result {metal1 {{0 0 4 4}}}
 
 test parse-empty "an empty text, or one of blanks only, is refused" -body {
     list [catch {andbias::check::parse_mag ""} a] $a [catch {andbias::check::parse_mag " \n\n"} b] $b
@@ -583,6 +590,21 @@ test drawn-bus-unmarked "the drawn bus with its markers taken out holds no devic
     write_text [file join $out_dir unmarked check_unmarked.mag] [join $kept \n]
     dict get [andbias::check::check_mag [file join $out_dir unmarked check_unmarked.mag]] lines
 } -result {{check: check_unmarked: FAIL no device extracted}}
+
+test tile-relative-path "a tile named by a path relative to the folder Magic runs in: each member's array is found in its ring" -body {
+    set members {{a mirror {device nfet_01v8 w_um 0.5 l_um 0.35}} {b mirror {device pfet_01v8 w_um 0.5 l_um 0.35}}}
+    andbias::tile check_tile [list members $members out_dir $out_dir]
+    set here [pwd]
+    cd $out_dir
+    try {
+        set result [andbias::check::check_mag [file join mag check_tile.mag]]
+    } finally {
+        cd $here
+    }
+    list [dict get $result passed] [llength [dict get $result lines]] \
+        [regexp -all {ring p-tap closed, net B \(port\)} [join [dict get $result lines]]] \
+        [regexp -all {ring n-tap closed, net b_B \(port\)} [join [dict get $result lines]]]
+} -result {1 2 1 1}
 
 file delete -force [file dirname $out_dir]
 cleanupTests

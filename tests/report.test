@@ -107,22 +107,32 @@ set grid_mirror [dict create \
     grid_n_w0p42_l0p35  {d2 {tt 0.10 ss -0.30 ff 0.05}} \
     grid_n_w0p425_l0p35 {d2 {tt -0.20 ss 0.10 ff 0.01}} \
     grid_p_w0p42_l0p35  {d2 {tt 0.01 ss 0.02 ff -0.03}}]
-set grid_checks {drc {items {{name grid_n_w0p42_l0p35 status pass} {name grid_n_w0p425_l0p35/npc.2 status fail}
-                             {name grid_p_w0p42_l0p35 status pass}}}
-                 lvs {items {{name grid_n_w0p42_l0p35 status pass} {name grid_n_w0p425_l0p35 status pass}
-                             {name grid_p_w0p42_l0p35 status pass}}}}
+set grid_checks {drc {items {{name grid_n status pass} {name grid_p/npc.2 status fail}}}
+                 lvs {items {{name grid_n status pass} {name grid_p status pass}}}}
+set grid_arrays {grid_n {passed 2 arrays 2} grid_p {passed 0 arrays 1}}
 
-test report-grid-worst "the size grid's worst cell per corner, in both orders of the cells" -body {
-    set cells {grid_n_w0p42_l0p35 grid_n_w0p425_l0p35 grid_p_w0p42_l0p35 mirror_n_1_1}
-    set forward [report::grid_summary $cells $grid_checks $grid_mirror]
-    set backward [report::grid_summary [lreverse $cells] $grid_checks $grid_mirror]
+test report-grid-worst "the size grid's worst member per corner, in both orders of the cells" -body {
+    set cells {grid_n grid_p mirror_n_1_1}
+    set forward [report::grid_summary $cells $grid_checks $grid_mirror $grid_arrays]
+    set backward [report::grid_summary [lreverse $cells] $grid_checks $grid_mirror $grid_arrays]
     list [dict get $forward n worst] [expr {[dict get $forward n worst] eq [dict get $backward n worst]}] \
-        [dict get $forward n cells] [dict get $forward n drc] [dict get $forward n lvs] [dict get $forward n pex]
-} -result {{tt {-0.20 grid_n_w0p425_l0p35} ss {-0.30 grid_n_w0p42_l0p35} ff {0.05 grid_n_w0p42_l0p35}} 1 2 1 2 0}
+        [dict get $forward n members] [dict get $forward n drc] [dict get $forward n lvs] [dict get $forward n pex] \
+        [dict get $forward n layout] [dict get $forward p members] [dict get $forward p drc]
+} -result {{tt {-0.20 grid_n_w0p425_l0p35} ss {-0.30 grid_n_w0p42_l0p35} ff {0.05 grid_n_w0p42_l0p35}} 1 2 pass pass {not run} {passed 2 arrays 2} 1 {not run}}
 
-test report-grid-missing "a grid cell without a mirror figure is refused" -body {
-    report::grid_summary {grid_n_w0p43_l0p35} $grid_checks $grid_mirror
-} -returnCodes error -match glob -result "*grid_n_w0p43_l0p35 has no mirror figure*"
+test report-grid-missing "a grid tile without a mirror figure is refused" -body {
+    report::grid_summary {grid_lvt} $grid_checks $grid_mirror $grid_arrays
+} -returnCodes error -match glob -result "*grid tile grid_lvt has no mirror figure*"
+
+test report-check-arrays "arrays passed per cell, a failing line counted in either order" -body {
+    set forward [report::check_arrays "cell\tpassed\tline\na\t1\tx\nb\t0\ty\nb\t1\tz\n"]
+    set backward [report::check_arrays "cell\tpassed\tline\nb\t1\tz\nb\t0\ty\na\t1\tx\n"]
+    list [dict get $forward a] [dict get $forward b] [dict get $backward b]
+} -result {{passed 1 arrays 1} {passed 1 arrays 2} {passed 1 arrays 2}}
+
+test report-check-arrays-garbled "a garbled check row is refused by the array count too" -body {
+    report::check_arrays "cell\tpassed\tline\na\t2\tx\n"
+} -returnCodes error -match glob -result "*garbled check row*"
 
 test report-check-status "a cell with one failing array fails, in either order of its lines" -body {
     set forward [report::check_status "cell\tpassed\tline\na\t1\tx\nb\t0\ty\nb\t1\tz\n"]
@@ -137,6 +147,24 @@ test report-check-garbled "a garbled check row is refused" -body {
 test report-check-empty "an empty check table is refused" -body {
     report::check_status "cell\tpassed\tline\n"
 } -returnCodes error -match glob -result "*table is empty*"
+
+set times "# a comment\nrun\tcommit\tcores\tdrc_s\nbefore\tabc1234\t2\t1226.7\nafter\tdef5678\t2\t-\n"
+
+test report-times "the times table renders each run, a missing figure as -" -body {
+    report::times_table $times
+} -result "| run | commit | cores | drc_s |\n|---|---|---|---|\n| before | abc1234 | 2 | 1226.7 |\n| after | def5678 | 2 | - |\n"
+
+test report-times-garbled "a times row with a word for seconds is refused" -body {
+    report::times_table "run\tcommit\tcores\tdrc_s\nbefore\tabc1234\t2\tlong\n"
+} -returnCodes error -match glob -result "*garbled times row*"
+
+test report-times-short "a times row one field short is refused" -body {
+    report::times_table "run\tcommit\tcores\tdrc_s\nbefore\tabc1234\t2\n"
+} -returnCodes error -match glob -result "*garbled times row*"
+
+test report-times-empty "a times table without a run is refused" -body {
+    report::times_table "run\tcommit\tcores\tdrc_s\n"
+} -returnCodes error -match glob -result "*has no run*"
 
 cleanupTests
 exit

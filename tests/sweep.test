@@ -103,6 +103,40 @@ test check-empty-name "an empty cell name is refused" -body {
     sweep::check_entries [with_entry {} mirror $good_mirror]
 } -returnCodes error -result {sweep: cell name '' is not a lower-case identifier}
 
+test grid-one-tile-per-device "the size grid is one tile per device type, a member per size, named by its size" -body {
+    lmap {name kind params} [sweep::grid_entries] {
+        set first [lindex [dict get $params members] 0]
+        list $name $kind [llength [dict get $params members]] [lindex $first 0] [dict get [lindex $first 2] device]
+    }
+} -result {{grid_n tile 121 w0p42_l0p35 nfet_01v8} {grid_p tile 121 w0p42_l0p35 pfet_01v8} {grid_lvt tile 121 w0p42_l0p35 pfet_01v8_lvt}}
+
+test check-tile-no-members "a tile without members is refused" -body {
+    sweep::check_entries [with_entry tile_extra tile {columns 2}]
+} -returnCodes error -result {sweep: cell 'tile_extra' (tile) lacks parameter 'members'}
+
+# --- comparing a tile's sizes with the grid -----------------------------------
+
+set two {{nfet_01v8 0.42 0.35} {nfet_01v8 0.425 0.35}}
+
+test compare-equal "the same sizes in either order pass, with their count" -body {
+    list [sweep::compare_sizes $two $two] [sweep::compare_sizes [lreverse $two] $two]
+} -result {2 2}
+
+test compare-missing "a size the grid holds and the tile does not fails" -body {
+    sweep::compare_sizes [lrange $two 0 0] $two
+} -returnCodes error -result {sweep: missing {nfet_01v8 0.425 0.35}}
+
+test compare-repeated "a size held twice fails, in either order of the members" -body {
+    lmap found [list [list {*}$two [lindex $two 0]] [list [lindex $two 0] {*}$two]] {
+        catch {sweep::compare_sizes $found $two} message
+        set message
+    }
+} -result [lrepeat 2 {sweep: repeated 2 times {nfet_01v8 0.42 0.35}}]
+
+test compare-foreign "a size the grid does not hold fails" -body {
+    sweep::compare_sizes [list {*}$two {nfet_01v8 0.475 0.35}] $two
+} -returnCodes error -result {sweep: not in the grid {nfet_01v8 0.475 0.35}}
+
 # --- the committed generated files -----------------------------------------
 
 test generated-cells "signoff/primitives.cells.toml is what the sweep writes now" -body {
@@ -203,9 +237,13 @@ test cover-issue-cases "the mirror sizes that once drew broken cells stay in the
 test cover-size-grid "the size grid: every L 0.35 to 0.40 and W 0.42 to 0.47 um in 5 nm steps, each device type" -body {
     set sizes {}
     foreach {name kind params} [sweep::grid_entries] {
-        if {$kind ne "mirror" || [dict get $params ratio] ne {1 1}} continue
-        dict set sizes [list [dict get $params device] \
-            [expr {round([dict get $params w_um] * 1000)}] [expr {round([dict get $params l_um] * 1000)}]] 1
+        if {$kind ne "tile"} continue
+        foreach member [dict get $params members] {
+            lassign $member prefix member_kind member_params
+            if {$member_kind ne "mirror" || [dict get $member_params ratio] ne {1 1}} continue
+            dict set sizes [list [dict get $member_params device] [expr {round([dict get $member_params w_um] * 1000)}] \
+                [expr {round([dict get $member_params l_um] * 1000)}]] 1
+        }
     }
     set missing 0
     foreach device {nfet_01v8 pfet_01v8 pfet_01v8_lvt} {

@@ -28,7 +28,7 @@ means every failing item is on the open list.
 
 | folder | what | runs with |
 |---|---|---|
-| `andbias/` | the Tcl package: `rules.tcl` (the one rules table), `draw.tcl`, `pattern.tcl`, `bins.tcl`, `spice.tcl`, `ring.tcl`, `mosarray.tcl`, `mirror.tcl`, `diffpair.tcl`, `divider.tcl`, `pnparray.tcl`, `biasbus.tcl` (the shielded bias bus), `bench.tcl`, and the layout check `check.tcl` | `package require andbias` in Magic |
+| `andbias/` | the Tcl package: `rules.tcl` (the one rules table), `draw.tcl`, `pattern.tcl`, `bins.tcl`, `spice.tcl`, `ring.tcl`, `mosarray.tcl`, `mirror.tcl`, `diffpair.tcl`, `divider.tcl`, `pnparray.tcl`, `biasbus.tcl` (the shielded bias bus), `tile.tcl` (whole cells placed in one), `bench.tcl`, and the layout check `check.tcl` | `package require andbias` in Magic |
 | `primitives/` | the parameter sweep, the bench decks it writes, the layout check of every swept cell, the model-bin generator, the report | `make generate`, `make check` |
 | `signoff/` | sign-off configurations, the locked tables, the open list | `signoff run signoff/primitives.toml` |
 | `tests/` | tcltest suites, cases the project wrote (`cases/`), files from elsewhere (`fixtures/`) | `make test` |

@@ -36,7 +36,7 @@ names the parameter and its range, and nothing is drawn:
 Every other size draws clean. The sweep signs off the round sizes of the plan,
 the odd sizes that once drew broken cells, and a size grid of every L from
 0.35 to 0.40 um by every W from 0.42 to 0.47 um in 5 nm steps for each MOS
-type.
+type, placed as one tile of 121 mirrors per type.
 
 ## Current mirror
 
@@ -193,6 +193,29 @@ cells of the sweep enclose one test device, since LVS needs a device.
 | `device` | none | a test device `{device .. w_um .. l_um ..}` |
 
 ![ring_n_lvt](pictures/ring_n_lvt.png)
+
+## Tile
+
+`andbias::tile` places several whole primitive cells in one cell, each with
+its own ring and ports, at the rule spacing between their outlines: nwell.2a
+where a member has an n-well, difftap.3 between p-tap rings otherwise. We use
+it to sign off many small cells at one tool start per check, as the size grid
+does. A member is `{prefix kind parameters}`, with kind `mirror` or
+`diffpair`; it is drawn as the cell `NAME_PREFIX`, and each of its ports
+becomes the tile's port `PREFIX_PORT`. The body of every nfet member is the
+p-substrate, so those bodies are one net, the tile's port `B`.
+
+| parameter | default | range |
+|---|---|---|
+| `members` | none | 1 to 400 members `{prefix kind parameters}`, prefixes distinct |
+| `columns` | 0 | members per row, 0 to 100; 0 gives about as many rows as columns |
+
+A member its primitive refuses stops the tile with the member named, and
+nothing is drawn.
+
+    % andbias::tile two_mirrors {members {{a mirror {device nfet_01v8 w_um 0.5 l_um 0.35}} {b mirror {device pfet_01v8}}}}
+
+Ports `a_D1 a_D2 a_G a_S B b_D1 b_D2 b_G b_S b_B`, in that order.
 
 ## Layout check
 

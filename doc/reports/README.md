@@ -4,3 +4,7 @@ Short reports of sign-off runs, each naming its run (commit and date).
 `primitives.md` is generated after a run of the sweep:
 
     make report    # generate, layout check, a timed sign-off run, then the report
+
+`primitives-times.tsv` records the sign-off time of the sweep on two cores,
+one row for each clean-clone run of `bash .ci/run` pinned with `taskset`, so
+that a change is measured against the run before it. The report prints it.
