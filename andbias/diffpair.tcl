@@ -22,6 +22,13 @@ namespace eval andbias::diffpair {
     # reads -0.001 % with shared strips and -0.059 % without, at tt, ss and
     # ff alike; shared strips also make the rows shorter.
     variable share_sources 1
+    # Dummies in islands of their own. A row end's finger that shared its
+    # source strip with the dummy had a source unlike its partner's, and after
+    # RC extraction pfet_01v8_lvt W 100, L 1.65, 2 fingers on 1 row read
+    # +0.498 % at tt (W 6.335, 8 fingers: +0.075 %). With the dummies apart,
+    # every source strip lies between an M1 and an M2 finger, and the same
+    # pairs read -0.005 % and -0.0004 %.
+    variable share_dummies 0
 }
 
 proc andbias::diffpair::check {p} {
@@ -42,7 +49,13 @@ proc andbias::diffpair::check {p} {
 
 # The interdigitated grid of `fingers` fingers of each device on `rows` rows:
 # each row holds ABBA groups (device 0 is A), and AB where its count of each
-# device is odd; each odd row is the reverse of the row below. Returns a dict
+# device is odd; each odd row is the row below with A and B exchanged. With an
+# odd count that is also the row reversed. With an even count a row of ABBA
+# groups is its own reverse, and only the exchange puts B where A stood
+# below: the source strips of a row are not alike for A and B (the fingers
+# at the row ends share theirs with a dummy), so after RC extraction
+# pfet_01v8_lvt W 6.335, L 1.65, 8 fingers on 4 rows read +0.286 % with
+# reversed rows and +0.000 % with exchanged ones. Returns a dict
 # like andbias::pattern::common_centroid's: grid (bottom row first), rows,
 # cols, centroids ({dx dy} per device in unit pitches from the grid's centre),
 # centred (1 where a device's centroid is on the centre) and notes.
@@ -53,7 +66,7 @@ proc andbias::diffpair::pattern {fingers rows} {
     if {$per_row % 2} { lappend row 0 1 }
     set grid {}
     for {set r 0} {$r < $rows} {incr r} {
-        lappend grid [expr {$r % 2 ? [lreverse $row] : $row}]
+        lappend grid [expr {$r % 2 ? [lmap slot $row { expr {1 - $slot} }] : $row}]
     }
 
     # centroids in unit pitches, from whole sums so that no rounding decides
@@ -91,6 +104,7 @@ proc andbias::diffpair::pattern {fingers rows} {
 proc andbias::diffpair::diffpair {name args} {
     variable defaults
     variable share_sources
+    variable share_dummies
     set p [andbias::draw::parameters diffpair $defaults $args]
     check $p
     set pattern [pattern [dict get $p fingers] [dict get $p rows]]
@@ -99,7 +113,7 @@ proc andbias::diffpair::diffpair {name args} {
     set result [andbias::mosarray::mosarray $name [dict create \
         device [dict get $p device] w_um [dict get $p w_um] l_um [dict get $p l_um] \
         devices {{name M1 d D1 g G1 s S} {name M2 d D2 g G2 s S}} \
-        grid [dict get $pattern grid] dummy_net S body_net B share_sources $share_sources \
+        grid [dict get $pattern grid] dummy_net S body_net B share_sources $share_sources share_dummies $share_dummies \
         ports {D1 D2 G1 G2 S B} out_dir [dict get $p out_dir]]]
     dict set result fingers [dict get $p fingers]
     dict set result rows [dict get $p rows]

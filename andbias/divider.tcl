@@ -21,6 +21,20 @@ namespace eval andbias::divider {
     variable max_l_um 200.0
     # Between the widest row and the first spine, a margin no rule sets.
     variable spine_gap_um 0.6
+    # The string's current runs along the spines between the rows of the
+    # units it joins, so the spines are drawn wide enough that one as tall as
+    # the array holds at most this share of a unit's resistance. After RC
+    # extraction W 1.41, L 0.525, {2 4 10} on 5 rows read at ff +0.186 % on
+    # its first tap with spines of 0.41 um (1 % of a unit), +0.058 % with
+    # 2 um (0.2 %) and +0.035 % with 4 um (0.1 %). A wider spine lengthens
+    # every track that crosses it, so we keep the share at 0.2 %.
+    variable spine_share 0.002
+    # Widest spine the library draws; a divider that would need more is refused.
+    variable max_spine_um 20.0
+    # Typical sheet resistances of the kit, in ohm per square: metal 3 and the
+    # res_xhigh_po body.
+    variable metal3_ohm_sq 0.047
+    variable body_ohm_sq 2000.0
 }
 
 proc andbias::divider::R {name} { andbias::rules::get $name }
@@ -70,11 +84,41 @@ proc andbias::divider::geometry {w l} {
     return $g
 }
 
+# Rows of the array and its height in microns, with the group of tracks
+# each side of a row holds: {group row_h height}.
+proc andbias::divider::rows_height {w l cols rows} {
+    set geo [geometry $w $l]
+    set track_um [dict get $geo track_um]
+    set track_pitch [dict get $geo track_pitch]
+    set via1_um [dict get $geo via1_um]
+    set via1_extra [dict get $geo via1_extra]
+    set last [expr {$track_um / 2.0 + $cols * $track_pitch}]
+    set group [expr {$last + max($via1_um / 2.0 + $via1_extra, $track_um / 2.0)}]
+    set row_h [expr {[dict get $geo unit_h] + 2 * $group + [dict get $geo group_gap]}]
+    return [list $group $row_h [expr {($rows + 2) * $row_h}]]
+}
+
+# Width of the spines of an array of units W by L on `rows` rows of `cols`
+# units: metal3_ohm_sq over the array's height at most spine_share of a
+# unit, and never under the rules' narrowest, on the 0.01 um steps that keep
+# a spine's centre on the grid.
+proc andbias::divider::spine_width {w l cols rows} {
+    variable spine_share
+    variable metal3_ohm_sq
+    variable body_ohm_sq
+    set height [lindex [rows_height $w $l $cols $rows] 2]
+    set unit_ohm [expr {$body_ohm_sq * $l / $w}]
+    set need [expr {$metal3_ohm_sq * $height / ($spine_share * $unit_ohm)}]
+    set least [dict get [geometry $w $l] spine_um]
+    return [expr {ceil(max($need, $least) * 100.0 - 1e-6) / 100.0}]
+}
+
 # Refuses an impossible request before anything is drawn. Every message names
 # the parameter and what it may be.
 proc andbias::divider::check {p} {
     variable max_units
     variable max_l_um
+    variable spine_share
     set device [dict get $p device]
     if {![dict exists $andbias::spice::resistors $device]} {
         error "device: expected one of [join [dict keys $andbias::spice::resistors] {, }], got '$device'"
@@ -97,9 +141,23 @@ proc andbias::divider::check {p} {
     if {$l < $l_min - 1e-9 || $l > $max_l_um + 1e-9} {
         error "l_um: expected $l_min to [andbias::spice::number $max_l_um] um (contact to contact; $l_min is a body of [R {P+ poly.1a}] um, P+ poly.1a), got $l"
     }
-    andbias::pattern::check_ratio_rows [dict get $p ratio] [dict get $p rows] segment $max_units
+    set total [andbias::pattern::check_ratio_rows [dict get $p ratio] [dict get $p rows] segment $max_units]
     if {[dict get $p separate] ni {0 1}} {
         error "separate: expected 0 (segments in series, taps T0 .. Tn) or 1 (each segment with its own ends), got '[dict get $p separate]'"
+    }
+
+    # spines the library draws: the shortest unit that needs no wider one
+    variable max_spine_um
+    set rows [dict get $p rows]
+    set cols [expr {($total + $rows - 1) / $rows}]
+    set spine [spine_width $w $l $cols $rows]
+    if {$spine > $max_spine_um} {
+        set grid $andbias::draw::grid_um
+        set steps [expr {int(round($l / $grid))}]
+        set last [expr {int(round($max_l_um / $grid))}]
+        while {$steps <= $last && [spine_width $w [expr {$steps * $grid}] $cols $rows] > $max_spine_um} { incr steps }
+        set shortest [expr {$steps <= $last ? "[andbias::spice::number [expr {$steps * $grid}]] um" : "more than [andbias::spice::number $max_l_um] um"}]
+        error "l_um: expected at least $shortest for w_um $w with ratio {[dict get $p ratio]} on $rows rows, got $l: a shorter unit needs spines wider than $max_spine_um um (here [andbias::spice::number $spine] um) to keep the wiring under [expr {$spine_share * 100}] % of a unit"
     }
 }
 
@@ -183,10 +241,12 @@ proc andbias::divider::divider {name args} {
     set slot_offsets {}
     for {set s 0} {$s < $slots} {incr s} { lappend slot_offsets [expr {$track_um / 2.0 + $s * $track_pitch}] }
     set stub_reach [expr {[lindex $slot_offsets end] + $via1_um / 2.0 + $via1_extra}]
-    set group [expr {[lindex $slot_offsets end] + max($via1_um / 2.0 + $via1_extra, $track_um / 2.0)}]
-    set row_h [expr {$unit_h + 2 * $group + $group_gap}]
+    lassign [rows_height $w $l $cols [llength $grid]] group row_h
     set full_rows [expr {[llength $grid] + 2}]
     set full_cols [expr {$cols + 2}]
+    # spines wide enough for the string's current; met3.3d beside a wide one
+    set spine_um [spine_width $w $l $cols [llength $grid]]
+    set spine_pitch [expr {$spine_um + ($spine_um > [R met3.3d.width] ? [R met3.3d] : [R met3.2])}]
 
     andbias::draw::new_cell $name
 

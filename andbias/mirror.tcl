@@ -24,7 +24,16 @@ namespace eval andbias::mirror {
 
 proc andbias::mirror::check {p} {
     variable max_units
-    andbias::pattern::check_ratio_rows [dict get $p ratio] [dict get $p rows] device $max_units
+    set ratio [dict get $p ratio]
+    set rows [dict get $p rows]
+    set total [andbias::pattern::check_ratio_rows $ratio $rows device $max_units]
+    # the pattern puts the units on rows of equal length
+    set per_row [expr {($total + $rows - 1) / $rows}]
+    set max_cols $andbias::mosarray::max_cols
+    if {$per_row > $max_cols} {
+        set least [expr {($total + $max_cols - 1) / $max_cols}]
+        error "rows: expected $least to [expr {min(8, $total)}] for ratio {$ratio}, $total units with at most $max_cols in a row, got $rows"
+    }
 }
 
 proc andbias::mirror::mirror {name args} {

@@ -26,11 +26,14 @@ namespace eval andbias::mosarray {
         dummy_ends 1
         dummy_rows 1
         share_sources 1
+        share_dummies 1
         out_dir    build
     }
     # The library's shortest gate: analog matching and output resistance,
     # not the kit's 0.15 um minimum, set it.
     variable min_l_um 0.35
+    # Fingers in a row of the grid, dummies at the ends not counted.
+    variable max_cols 200
     # Margins that no rule sets, in microns: between the widest row and the
     # first spine, around the working area inside the ring, and the slack
     # added to the row gap.
@@ -106,6 +109,7 @@ proc andbias::mosarray::draw_strip {kind xs db dt y_track} {
 proc andbias::mosarray::check {p} {
     variable kinds
     variable min_l_um
+    variable max_cols
     set device [dict get $p device]
     if {![dict exists $kinds $device]} {
         error "device: expected one of [join [dict keys $kinds] {, }], got '$device'"
@@ -163,11 +167,13 @@ proc andbias::mosarray::check {p} {
             }
         }
     }
-    if {$cols < 1 || $cols > 200} {
-        error "grid: expected 1 to 200 fingers per row, got $cols"
+    if {$cols < 1 || $cols > $max_cols} {
+        error "grid: expected 1 to $max_cols fingers per row, got $cols"
     }
-    if {[dict get $p share_sources] ni {0 1}} {
-        error "share_sources: expected 0 or 1, got '[dict get $p share_sources]'"
+    foreach key {share_sources share_dummies} {
+        if {[dict get $p $key] ni {0 1}} {
+            error "$key: expected 0 or 1, got '[dict get $p $key]'"
+        }
     }
     foreach key {dummy_ends dummy_rows} {
         set v [dict get $p $key]
@@ -185,7 +191,9 @@ proc andbias::mosarray::check {p} {
 # that every finger's source contact carries its own current only: with one
 # contact in a narrow finger, a strip shared by two fingers drops twice the
 # voltage of one shared with a dummy, a ratio error of its own.
-proc andbias::mosarray::islands {slots devices dummy_net {share_sources 1}} {
+# share_dummies 0 gives the dummies islands of their own, so that no working
+# finger shares a strip with a dummy.
+proc andbias::mosarray::islands {slots devices dummy_net {share_sources 1} {share_dummies 1}} {
     set nets {}
     foreach slot $slots {
         if {$slot < 0} {
@@ -206,6 +214,13 @@ proc andbias::mosarray::islands {slots devices dummy_net {share_sources 1}} {
         set next [lindex $nets [expr {$i + 1}]]
         set next_dummy [expr {[lindex $slots [expr {$i + 1}]] eq "" || [lindex $slots [expr {$i + 1}]] < 0}]
         set source_ok [expr {$share_sources || $dummy || $previous_dummy}]
+        if {!$share_dummies && $dummy != $previous_dummy} {
+            # a dummy beside a working finger: never one island
+            set current ""
+        }
+        if {!$share_dummies && !$dummy && $next_dummy} {
+            set next {}
+        }
         if {$current ne "" && $current eq $d} {
             set left $d; set right $s
         } elseif {$current ne "" && $current eq $s && $source_ok} {
@@ -251,7 +266,7 @@ proc andbias::mosarray::mirror_islands {islands} {
 # that reads the same both ways is built from its left half and the half's
 # mirror image, so that breaks fall symmetrically and each device's drawn
 # centroid stays where the pattern put it. Other rows are built left to right.
-proc andbias::mosarray::row_islands {rows devices dummy_net share_sources} {
+proc andbias::mosarray::row_islands {rows devices dummy_net share_sources {share_dummies 1}} {
     set result {}
     set count [llength $rows]
     for {set i 0} {$i < $count} {incr i} {
@@ -263,7 +278,7 @@ proc andbias::mosarray::row_islands {rows devices dummy_net share_sources} {
         }
         set n [llength $row]
         if {$n % 2 == 0 && $n > 0 && [lreverse $row] eq $row} {
-            set half [islands [lrange $row 0 [expr {$n / 2 - 1}]] $devices $dummy_net $share_sources]
+            set half [islands [lrange $row 0 [expr {$n / 2 - 1}]] $devices $dummy_net $share_sources $share_dummies]
             set other [mirror_islands $half]
             # the middle strip: shared if the two fingers may share it
             lassign [lindex $half end end] slot left net
@@ -281,7 +296,7 @@ proc andbias::mosarray::row_islands {rows devices dummy_net share_sources} {
             # the middle finger stands between the two halves: joined to both
             # (a dummy, whose strips carry one net) or to neither, never to one
             set m [expr {$n / 2}]
-            set half [islands [lrange $row 0 [expr {$m - 1}]] $devices $dummy_net $share_sources]
+            set half [islands [lrange $row 0 [expr {$m - 1}]] $devices $dummy_net $share_sources $share_dummies]
             set other [mirror_islands $half]
             set middle [lindex $row $m]
             lassign [lindex $half end end] slot left net
@@ -294,9 +309,33 @@ proc andbias::mosarray::row_islands {rows devices dummy_net share_sources} {
             }
             continue
         }
-        lappend result [islands $row $devices $dummy_net $share_sources]
+        lappend result [islands $row $devices $dummy_net $share_sources $share_dummies]
     }
     return $result
+}
+
+# The farthest any point of a row's diffusion lies from a tap, in microns,
+# along the row's height: the band above the row is tap_off over the
+# diffusion's top, the band below belongs to the row below, or for the
+# bottom row it is the ring, the ring's clearance below the array.
+proc andbias::mosarray::tap_distance {w drain_channel below_diff tap_off tap_half gate_top_off row_gap} {
+    set db [expr {$drain_channel + $below_diff}]
+    set dt [expr {$db + $w}]
+    set upper [expr {$dt + $tap_off - $tap_half}]
+    set farthest 0.0
+    foreach lower [list [expr {$tap_off + $tap_half - $gate_top_off - $row_gap}] \
+                        [expr {-$below_diff - $andbias::ring::clearance_um}]] {
+        set middle [expr {($upper + $lower) / 2.0}]
+        if {$middle < $db} {
+            set d [expr {$upper - $db}]
+        } elseif {$middle > $dt} {
+            set d [expr {$dt - $lower}]
+        } else {
+            set d [expr {($upper - $lower) / 2.0}]
+        }
+        set farthest [expr {max($farthest, $d)}]
+    }
+    return $farthest
 }
 
 proc andbias::mosarray::mosarray {name args} {
@@ -328,7 +367,7 @@ proc andbias::mosarray::mosarray {name args} {
     for {set i 0} {$i < [dict get $p dummy_rows]} {incr i} { lappend rows $dummy_row }
 
     # Nets of strips (drain channel) and of gates (gate channel), in a fixed order.
-    set row_islands [row_islands $rows $devices $dummy_net [dict get $p share_sources]]
+    set row_islands [row_islands $rows $devices $dummy_net [dict get $p share_sources] [dict get $p share_dummies]]
     set strip_nets {}
     set gate_nets {}
     foreach isl $row_islands {
@@ -390,6 +429,22 @@ proc andbias::mosarray::mosarray {name args} {
     set tap_off       [expr {$gate_top_off - $gate_track_um / 2.0 + $tap_above_track}]
     set row_gap       [expr {$tap_above_track - $gate_track_um / 2.0 + max($tap_m1 / 2.0, $tap_half) + [R met1.2] + $via1_extra + $slack_um}]
     set row_height    [expr {$drain_channel + $below_diff + $w + $gate_top_off + $row_gap}]
+
+    # Latch-up: every diffusion stays nearer than LU.2 (LU.3 in an n-well) to
+    # the tap band above its row or the one below, the ring's for the bottom row.
+    set lu_rule [expr {[dict get $kind well] eq "nwell" ? "LU.3" : "LU.2"}]
+    set lu_um [R $lu_rule]
+    set reach [tap_distance $w $drain_channel $below_diff $tap_off $tap_half $gate_top_off $row_gap]
+    if {$reach >= $lu_um} {
+        # the widest finger on the grid that stays within reach
+        set steps [expr {int(floor($w / $andbias::draw::grid_um + 1e-6))}]
+        while {$steps > 0 && [tap_distance [expr {$steps * $andbias::draw::grid_um}] $drain_channel \
+                $below_diff $tap_off $tap_half $gate_top_off $row_gap] >= $lu_um} {
+            incr steps -1
+        }
+        set w_max [expr {$steps * $andbias::draw::grid_um}]
+        error "w_um: expected at most [andbias::spice::number $w_max] um for $device in this array, got $w: a wider finger leaves its diffusion [format %.2f $reach] um from a tap ($lu_rule, under $lu_um um)"
+    }
 
     set port_order [dict get $p ports]
     if {[llength $port_order] == 0} { set port_order [concat $spine_nets [list $body_net]] }

@@ -156,7 +156,7 @@ proc andbias::ring::ring {name args} {
         if {!$n_type} { set well full }
         andbias::mosarray::check [dict merge $test_device [dict create \
             devices {{name M1 d D g G s S}} grid {{0}} dummy_net S body_net [dict get $p net] \
-            dummy_ends 1 dummy_rows 1 share_sources 1]]
+            dummy_ends 1 dummy_rows 1 share_sources 1 share_dummies 1]]
     }
     andbias::draw::new_cell $name
     set ports {}

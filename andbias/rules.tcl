@@ -63,8 +63,11 @@ namespace eval andbias::rules {
         nwell.1    0.84  "n-well width"
         nwell.2a   1.27  "n-well spacing"
         lvtn.3a    0.36  "lvt gate spacing to a gate without lvt implant"
+        LU.2       15.0  "n-diffusion distance to a p-tap, less than this"
+        LU.3       15.0  "p-diffusion distance to an n-tap, less than this"
         met1.3b.width 3.0 "metal 1 width from which met1.3b applies"
         met2.3b.width 3.0 "metal 2 width from which met2.3b applies"
+        met3.3d.width 3.0 "metal 3 width from which met3.3d applies"
     }
 }
 

@@ -4,7 +4,7 @@ Design review table
 This table holds one row for each finding of every design review of the plan
 ("andbias: architecture", section 5). These are the plan's own review and the
 review of the first change, both in "andbias: design review of the plan", the
-second review of the plan, and the cases of issues 6 and 13. Each row gives the failing
+second review of the plan, and the cases of issues 6, 13 and 14. Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that
 covers it.
 
@@ -535,4 +535,89 @@ changes that shortened it found two faults of their own.
      - Covered. ``tests/check.test`` reads such a line and checks a tile
        named by a relative path; ``make check`` judges every array of the
        three tiles.
+
+
+Issue 14
+--------
+
+Pairs, dividers and a mirror that a new user tried outside the sweep, and
+what the work on them found besides. Figures are at tt after RC extraction
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - I14.1
+     - pfet_01v8_lvt, W 6.335, L 1.65, 8 fingers on 4 rows read
+       diffpair_balance +0.286 % (+0.290 % at ss). A row of ABBA groups is
+       its own reverse, so reversing the odd rows left every row alike, and
+       the row's end fingers of M1 shared their source strips with the
+       dummies while those of M2 did not. One row read +0.075 %, two
+       +0.145 %, and W 100 um on one row +0.498 %.
+     - high
+     - Each odd row is the row below with M1 and M2 exchanged, and the
+       pair's dummies stand in diffusion islands of their own, so that every
+       source strip lies between an M1 and an M2 finger. The same pairs read
+       +0.000 % on 2 and 4 rows and -0.0004 % on one row.
+     - Covered. The sweep's pairs ``diffpair_{n,p,lvt}_w6p335_l1p65_f8_r{2,4}``
+       and ``diffpair_lvt_w26p6_l1p65_f2_r1`` pass diffpair_balance in
+       ``signoff run signoff/primitives.toml``; ``tests/diffpair.test``
+       holds the exchanged rows.
+   * - I14.2
+     - Fingers wider than about 26.6 um drew a pair or a mirror whose
+       diffusion lies 15 um or more from a tap: Magic's DRC refused
+       pfet_01v8_lvt W 50 um for LU.3.
+     - high
+     - The array refuses ``w_um`` past the width that keeps every diffusion
+       nearer than LU.2 (LU.3 in an n-well) to a tap band or the ring, and
+       names that width for the array asked for.
+     - Covered. ``tests/diffpair.test`` refuses W 26.605 um just past the
+       bound and draws 26.6 um, and refuses an nfet pair of W 50 um for
+       LU.2; ``tests/mosarray.test`` checks the distance against a hand
+       calculation; ``diffpair_lvt_w26p6_l1p65_f2_r1`` passes drc in
+       sign-off.
+   * - I14.3
+     - Dividers of low-resistance units, about 0.7 kOhm: W 5.73, L 1.96,
+       {2 4 11 11 14} on 8 rows, separate, read +0.273 % on tap 1; W 1.41,
+       L 0.525, {2 4 10} on 5 rows read +0.186 %. The string's current runs
+       along the metal 3 spines between the rows of the units it joins, and
+       a spine of 0.41 um as tall as the array held about 1 % of a unit.
+     - high
+     - Spines are drawn wide enough that one as tall as the array holds at
+       most 0.2 % of a unit. A divider that would need spines wider than
+       20 um is refused, naming the shortest unit that fits. This bound is
+       the library's, set to keep the cell's width in reason, not a limit
+       of the physics.
+     - Covered. The sweep's ``divider_w5p73_l1p96_2_4_11_11_14_r8_separate``,
+       ``divider_w1p41_l0p525_2_4_10_r5`` and
+       ``divider_w5p73_l0p51_2_4_10_r8`` pass divider_ratio;
+       ``tests/divider.test`` refuses the divider just past the spine bound
+       and draws the bound.
+   * - I14.4
+     - Found while fixing I14.3: W 5.73, L 0.51, {1 1 2} on 4 rows,
+       separate, read -0.42 % with the wide spines (-0.18 % with the old
+       ones). Each head's track runs to its own net's spine, and with few
+       units per segment the spines' order leaves one segment's tracks
+       longer than another's.
+     - high
+     - None yet. Wider spines lengthen the tracks that cross them; the
+       track lengths must be balanced segment by segment.
+     - Not yet. Not in the sweep, since its row would hide every other
+       divider's figure; named in the closing note of this work.
+   * - I14.5
+     - A mirror of {128 128} or {100 101} on one row was refused with
+       ``grid: expected 1 to 200 fingers per row``, naming a parameter the
+       mirror does not have.
+     - low
+     - The mirror refuses such rows itself: ``rows`` must leave at most 200
+       units in a row, and the message names the least row count.
+     - Covered. ``tests/mirror.test``: {100 101} on one row and {128 128}
+       on one row refused, {128 128} on two rows and {100 100} on one row
+       drawn.
 

@@ -62,6 +62,18 @@ namespace eval sweep {
         diffpair_lvt_f16_r1            diffpair {device pfet_01v8_lvt w_um 2.0   l_um 4.0   fingers 16 rows 1}
         diffpair_lvt_ota_input         diffpair {device pfet_01v8_lvt w_um 10.0  l_um 0.5   fingers 10 rows 2}
     }
+    # Wide fingers at an even count per row on 2 and 4 rows, each device
+    # type, where each row of ABBA groups is its own reverse; the widest
+    # finger that keeps LU.3 on one row.
+    lappend entries {*}{
+        diffpair_n_w6p335_l1p65_f8_r2   diffpair {device nfet_01v8     w_um 6.335 l_um 1.65  fingers 8  rows 2}
+        diffpair_n_w6p335_l1p65_f8_r4   diffpair {device nfet_01v8     w_um 6.335 l_um 1.65  fingers 8  rows 4}
+        diffpair_p_w6p335_l1p65_f8_r2   diffpair {device pfet_01v8     w_um 6.335 l_um 1.65  fingers 8  rows 2}
+        diffpair_p_w6p335_l1p65_f8_r4   diffpair {device pfet_01v8     w_um 6.335 l_um 1.65  fingers 8  rows 4}
+        diffpair_lvt_w6p335_l1p65_f8_r2 diffpair {device pfet_01v8_lvt w_um 6.335 l_um 1.65  fingers 8  rows 2}
+        diffpair_lvt_w6p335_l1p65_f8_r4 diffpair {device pfet_01v8_lvt w_um 6.335 l_um 1.65  fingers 8  rows 4}
+        diffpair_lvt_w26p6_l1p65_f2_r1  diffpair {device pfet_01v8_lvt w_um 26.6  l_um 1.65  fingers 2  rows 1}
+    }
     # Dividers: widths 0.35 to 5.73 um, lengths from the shortest the kit's
     # resistor allows to 60 um, two to four segments in series or separate,
     # one of ten and two of 47 units, one to four rows. The separate sets of
@@ -83,6 +95,14 @@ namespace eval sweep {
         divider_w0p35_l10_r1_r2a_r2b   divider {device res_xhigh_po w_um 0.35 l_um 10.0 ratio {8 20 19} rows 4 separate 1}
         divider_w2p85_l30_1_2          divider {device res_xhigh_po w_um 2.85 l_um 30.0 ratio {1 2}     rows 1}
         divider_w5p73_l60_1_1_separate divider {device res_xhigh_po w_um 5.73 l_um 60.0 ratio {1 1}     rows 2 separate 1}
+    }
+    # Units of low resistance, about 0.7 kOhm, where the wiring between the
+    # rows counts, and the lowest-resistance unit the library draws on the
+    # most rows.
+    lappend entries {*}{
+        divider_w5p73_l1p96_2_4_11_11_14_r8_separate divider {device res_xhigh_po w_um 5.73 l_um 1.96 ratio {2 4 11 11 14} rows 8 separate 1}
+        divider_w1p41_l0p525_2_4_10_r5 divider {device res_xhigh_po w_um 1.41 l_um 0.525 ratio {2 4 10} rows 5}
+        divider_w5p73_l0p51_2_4_10_r8  divider {device res_xhigh_po w_um 5.73 l_um 0.51  ratio {2 4 10} rows 8}
     }
     # Size grid: every L and W of these ranges in 5 nm steps, for each
     # device type, as a 1:1 mirror on one row. The mirrors of one device type

@@ -121,8 +121,9 @@ proc spice_audit {result device w_um l_um fingers rows} {
 
 # The grid against the pattern's rules: each row holds k fingers of each
 # device in ABBA groups, with AB at the end for an odd k; each odd row is the
-# reverse of the row below; both devices are centred exactly when k or the
-# row count is even. Returns the disagreements.
+# row below with A and B exchanged, which for an odd k is also its reverse;
+# both devices are centred exactly when k or the row count is even. Returns
+# the disagreements.
 proc pattern_audit {pattern fingers rows} {
     set problems {}
     set k [expr {$fingers / $rows}]
@@ -133,8 +134,9 @@ proc pattern_audit {pattern fingers rows} {
     if {[llength $grid] != $rows} { lappend problems "[llength $grid] rows, expected $rows" }
     set r 0
     foreach row $grid {
-        set want [expr {$r % 2 ? [lreverse $first] : $first}]
+        set want [expr {$r % 2 ? [lmap slot $first { expr {1 - $slot} }] : $first}]
         if {$row ne $want} { lappend problems "row $r is $row, expected $want" }
+        if {$r % 2 && $k % 2 && $row ne [lreverse $first]} { lappend problems "row $r is not the reverse of row 0" }
         incr r
     }
     set both [expr {$k % 2 == 0 || $rows % 2 == 0}]
@@ -168,6 +170,10 @@ test pattern-odd-row "3 fingers on 1 row: ABBAAB, centroids 1/3 pitch apart, and
     list [dict get $pattern grid] [dict get $pattern centroids] [dict get $pattern centred] \
         [string match "*lie 0.333 unit pitches apart*" [dict get $pattern notes]]
 } -result {{{0 1 1 0 0 1}} {{-0.1667 0.0000} {0.1667 0.0000}} {0 0} 1}
+
+test pattern-even-two-rows "2 fingers a row on 2 rows: ABBA, then BAAB, not ABBA again" -body {
+    dict get [andbias::diffpair::pattern 4 2] grid
+} -result {{0 1 1 0} {1 0 0 1}}
 
 test pattern-odd-two-rows "3 fingers a row on 2 rows: the second row reversed puts both centroids on the centre" -body {
     set pattern [andbias::diffpair::pattern 6 2]
@@ -313,6 +319,19 @@ test ports-layers "D1 D2 G1 G2 S on metal3 spines, B on the ring's metal1" -body
     set result [andbias::diffpair p_layers [pair_params]]
     lmap net {D1 D2 G1 G2 S B} { lindex [dict get $result ports $net] 0 }
 } -result {metal3 metal3 metal3 metal3 metal3 metal1}
+
+test lu-past "pfet_01v8_lvt W 26.605 um on one row is refused by w_um with the width LU.3 allows" -body {
+    refused lu_past { andbias::diffpair lu_past [pair_params device pfet_01v8_lvt w_um 26.605 l_um 1.65 fingers 2 rows 1] }
+} -returnCodes error -match glob -result {w_um: expected at most 26.6 um for pfet_01v8_lvt in this array, got 26.605: *(LU.3, under 15.0 um)}
+
+test lu-limit "pfet_01v8_lvt W 26.6 um on one row is drawn" -body {
+    andbias::diffpair lu_limit [pair_params device pfet_01v8_lvt w_um 26.6 l_um 1.65 fingers 2 rows 1]
+    files_of lu_limit
+} -result {mag spice}
+
+test lu-nfet "nfet_01v8 W 50 um is refused by LU.2" -body {
+    refused lu_nfet { andbias::diffpair lu_nfet [pair_params w_um 50 l_um 1.65 fingers 2 rows 1] }
+} -returnCodes error -match glob -result {w_um: expected at most * um for nfet_01v8 in this array, got 50: *(LU.2, under 15.0 um)}
 
 file delete -force [file dirname $out_dir]
 cleanupTests

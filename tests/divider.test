@@ -315,6 +315,22 @@ test ratio-257 "257 units are refused" -body {
     refused d_257 { andbias::divider d_257 [divider_params l_um 0.51 ratio {128 129} rows 8] }
 } -returnCodes error -result {ratio: expected at most 256 units in all, got 257}
 
+test spine-past "W 5.73, L 0.525, {40 40} on 2 rows would need spines over 20 um: refused with the shortest unit named" -body {
+    refused d_spine_past { andbias::divider d_spine_past [divider_params w_um 5.73 l_um 0.525 ratio {40 40} rows 2] }
+} -returnCodes error -result {l_um: expected at least 0.53 um for w_um 5.73 with ratio {40 40} on 2 rows, got 0.525: a shorter unit needs spines wider than 20.0 um (here 20.02 um) to keep the wiring under 0.2 % of a unit}
+
+test spine-limit "the same divider at L 0.53 um is drawn, its spines under 20 um wide" -body {
+    set result [andbias::divider d_spine_limit [divider_params w_um 5.73 l_um 0.53 ratio {40 40} rows 2]]
+    lassign [dict get $result ports T1] layer x1 y1 x2 y2
+    list [files_of d_spine_limit] $layer [expr {$x2 - $x1 > 19.0 && $x2 - $x1 <= 20.0}]
+} -result {{mag spice} metal3 1}
+
+test spine-narrow "a divider of high-resistance units keeps the narrowest spine the rules allow" -body {
+    set result [andbias::divider d_spine_narrow [divider_params w_um 0.35 l_um 10.0 ratio {8 20 19} rows 4 separate 1]]
+    lassign [dict get $result ports R1A] layer x1 y1 x2 y2
+    format %.3f [expr {$x2 - $x1}]
+} -result 0.410
+
 test rows-zero "0 rows are refused" -body {
     refused d_rows0 { andbias::divider d_rows0 [divider_params rows 0] }
 } -returnCodes error -match glob -result {rows: *1 to 3*}

@@ -234,6 +234,21 @@ test l-past "L 0.34 um is refused" -body {
     refused m_l034 { andbias::mirror m_l034 [mirror_params l_um 0.34] }
 } -returnCodes error -match glob -result {l_um: *0.35*}
 
+test row-units-past "{100 101} on 1 row, 201 units in a row, is refused by rows with the bound" -body {
+    refused m_row201 { andbias::mirror m_row201 [mirror_params w_um 0.42 l_um 0.35 ratio {100 101} rows 1] }
+} -returnCodes error -result {rows: expected 2 to 8 for ratio {100 101}, 201 units with at most 200 in a row, got 1}
+
+test row-units-table "{128 128} on 1 row, the table's 256 units, is refused by rows; on 2 rows it is drawn" -body {
+    set code [catch {andbias::mirror m_row256 [mirror_params w_um 0.42 l_um 0.35 ratio {128 128} rows 1]} message]
+    andbias::mirror m_row256_2 [mirror_params w_um 0.42 l_um 0.35 ratio {128 128} rows 2]
+    list $code $message [files_of m_row256] [files_of m_row256_2]
+} -result {1 {rows: expected 2 to 8 for ratio {128 128}, 256 units with at most 200 in a row, got 1} {} {mag spice}}
+
+test row-units-limit "{100 100} on 1 row, 200 units in a row, is drawn" -body {
+    set result [andbias::mirror m_row200 [mirror_params w_um 0.42 l_um 0.35 ratio {100 100} rows 1]]
+    list [files_of m_row200] [lmap d [dict get $result devices] { dict get $d fingers }]
+} -result {{mag spice} {100 100}}
+
 test l-limit "L 0.35 um is drawn" -body {
     andbias::mirror m_l035 [mirror_params l_um 0.35]
     files_of m_l035

@@ -90,5 +90,31 @@ test mosarray-check-share "share_sources other than 0 or 1 is refused" -body {
         grid {{0}} dummy_net S body_net B dummy_ends 1 dummy_rows 1 share_sources 2}
 } -returnCodes error -match glob -result "share_sources: *"
 
+set pair_devices {{name M1 d D1 g G1 s S} {name M2 d D2 g G2 s S}}
+
+test mosarray-apart-dummies "with share_dummies 0 a pair's row keeps its dummies apart and every source strip between M1 and M2" -body {
+    set islands [andbias::mosarray::islands {-1 0 1 1 0 -1} $pair_devices S 1 0]
+    list [island_fault {-1 0 1 1 0 -1} $pair_devices S $islands 1] $islands
+} -result {{} {{{-1 S S}} {{0 D1 S} {1 S D2} {1 D2 S} {0 S D1}} {{-1 S S}}}}
+
+test mosarray-shared-dummies "with share_dummies 1 the row's end fingers of M1 share their sources with the dummies" -body {
+    lindex [andbias::mosarray::islands {-1 0 1 1 0 -1} $pair_devices S 1 1] 0
+} -result {{-1 S S} {0 S D1}}
+
+test mosarray-check-share-dummies "share_dummies other than 0 or 1 is refused" -body {
+    andbias::mosarray::check {device nfet_01v8 w_um 1 l_um 0.5 devices {{name M1 d D g G s S}}
+        grid {{0}} dummy_net S body_net B dummy_ends 1 dummy_rows 1 share_sources 1 share_dummies 2}
+} -returnCodes error -match glob -result "share_dummies: *"
+
+# Hand calculation: diffusion 2.27 to 12.27 um, the tap band above from
+# 13.065 um; the band below reaches -0.595 um, the ring -0.67 um. The
+# farthest point lies halfway to the ring: (13.065 + 0.67) / 2 = 6.8675 um.
+# With W 1 um the middle falls below the diffusion, whose bottom is then
+# farthest: 4.065 - 2.27 = 1.795 um.
+test mosarray-tap-distance "the farthest a diffusion lies from a tap, by hand, for a wide and a narrow finger" -body {
+    list [format %.4f [andbias::mosarray::tap_distance 10.0 2.0 0.27 1.0 0.205 0.8 1.0]] \
+        [format %.4f [andbias::mosarray::tap_distance 1.0 2.0 0.27 1.0 0.205 0.8 1.0]]
+} -result {6.8675 1.7950}
+
 cleanupTests
 exit

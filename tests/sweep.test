@@ -376,10 +376,24 @@ test cover-divider-reference "separate sets shaped like R1, R2a and R2b, R2b a f
     expr {$found >= 1}
 } -result 1
 
-test cover-divider-rows "divider rows 1, 2, 3 and 4 each present, in series and separate" -body {
-    list [lsort -unique -integer [lmap params [dict values $dividers] {dict get $params rows}]] \
+test cover-divider-rows "divider rows 1, 2, 3 and 4 each present, the most the library draws too, in series and separate" -body {
+    set rows [lsort -unique -integer [lmap params [dict values $dividers] {dict get $params rows}]]
+    list [lmap r {1 2 3 4 8} { expr {$r in $rows} }] \
         [lsort -unique [lmap params [dict values $dividers] {expr {[dict exists $params separate] ? [dict get $params separate] : 0}}]]
-} -result {{1 2 3 4} {0 1}}
+} -result {{1 1 1 1 1} {0 1}}
+
+test cover-divider-low-resistance "the lowest-resistance unit the library draws, W 5.73 and L 0.51 um, on 8 rows" -body {
+    lmap {name params} $dividers {
+        if {[dict get $params w_um] != 5.73 || [dict get $params l_um] != 0.51 || [dict get $params rows] != 8} continue
+        set name
+    }
+} -result divider_w5p73_l0p51_2_4_10_r8
+
+test cover-issue14-cases "the pair and dividers of issue 14 stay in the sweep with their parameters" -body {
+    list [dict get [dict get [entries_of diffpair] diffpair_lvt_w6p335_l1p65_f8_r4] fingers] \
+        [dict get [dict get $dividers divider_w5p73_l1p96_2_4_11_11_14_r8_separate] ratio] \
+        [dict get [dict get $dividers divider_w1p41_l0p525_2_4_10_r5] ratio]
+} -result {8 {2 4 11 11 14} {2 4 10}}
 # --- PNP arrays ----------------------------------------------------------------
 
 test check-pnparray-no-spacing "a pnparray without spacing_um is refused" -body {

@@ -51,10 +51,10 @@ n-well for the p devices.
 | parameter | default | range |
 |---|---|---|
 | `device` | `nfet_01v8` | `nfet_01v8`, `pfet_01v8`, `pfet_01v8_lvt` |
-| `w_um` | 1.0 | a finger width the model bins hold, on the grid |
+| `w_um` | 1.0 | a finger width the model bins hold, on the grid, and narrow enough that every diffusion lies nearer than LU.2 (LU.3 for the p devices) to a tap, about 26 um at most |
 | `l_um` | 0.5 | 0.35 um to the longest bin (20.2 um), on the grid |
 | `ratio` | {1 1} | two or more positive integers, 256 units at most |
-| `rows` | 1 | 1 to 8, at most the unit count |
+| `rows` | 1 | 1 to 8, at most the unit count, and enough that a row holds at most 200 units |
 
 | port | net |
 |---|---|
@@ -85,13 +85,16 @@ diffusion strip only where both strips carry the same net.
 | `ports` | the nets in order | the subcircuit's port order |
 | `dummy_ends`, `dummy_rows` | 1, 1 | 1 to 4 dummy fingers at each row end, dummy rows above and below |
 | `share_sources` | 1 | 0 keeps two working fingers from sharing a source strip |
+| `share_dummies` | 1 | 0 gives the dummies diffusion islands of their own |
 
 ## Differential pair
 
 `andbias::diffpair` draws M1 and M2 with `fingers` fingers each, interdigitated
-ABBA along each row, each odd row the reverse of the row below, so both
+ABBA along each row, each odd row the row below with M1 and M2 exchanged, so both
 centroids coincide (a single row with an odd count per device cannot do
-that, and `notes` says so). The source S is shared, dummies tie to S.
+that, and `notes` says so). The source S is shared, every source strip lies
+between an M1 and an M2 finger, and the dummies, tied to S, stand in
+diffusion islands of their own at the row ends.
 
 | parameter | default | range |
 |---|---|---|
@@ -114,11 +117,18 @@ B) and the p-tap ring. Every head has the same contact column, metal and via
 to its own track. With `separate 1` each segment has its own two ends, as R1,
 R2a and R2b of the reference need.
 
+The string's current runs along the metal 3 spines between the rows of the
+units it joins. We draw the spines wide enough that one as tall as the array
+holds at most 0.2 % of a unit's resistance, so low-resistance units get wide
+spines. A divider that would need spines wider than 20 um is refused, and the
+error names the shortest unit that fits; that bound is the library's, to keep
+the cell's width in reason.
+
 | parameter | default | range |
 |---|---|---|
 | `device` | `res_xhigh_po` | `res_xhigh_po` |
 | `w_um` | 0.35 | 0.35, 0.69, 1.41, 2.85 or 5.73 |
-| `l_um` | 4.0 | 0.51 to 200 um contact to contact, on the grid |
+| `l_um` | 4.0 | 0.51 to 200 um contact to contact, on the grid, and long enough for spines of 20 um at most |
 | `ratio` | {1 1} | two or more segments, 256 units at most |
 | `rows` | 2 | 1 to 8, at most the unit count |
 | `separate` | 0 | 0 in series with taps, 1 each segment apart |
