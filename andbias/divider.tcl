@@ -185,6 +185,56 @@ proc andbias::divider::spine_order {nodes} {
     return [concat [lreverse $left] $right]
 }
 
+# The spines of separate segments, left to right, "" for a slot left empty.
+# A segment's heads should lie, on average, as far right as every other
+# segment's, or its tracks are longer and its resistance higher. An end has
+# one head on its spine, an inner node two, so each segment's two ends take
+# a pair of slots mirrored about the middle, and its inner nodes pairs
+# likewise. A segment with an odd count of inner nodes puts the last one
+# 1.5 slots right of the middle and its ends 0.5 and 2.5 slots left, which
+# balances as well (2 x 1.5 = 0.5 + 2.5); the next such segment takes the
+# mirror image, and the two fill a block of six slots. After RC extraction
+# W 5.73, L 0.51, {1 1 2} on 4 rows read -0.42 % with the chain's order.
+proc andbias::divider::separate_slots {nodes} {
+    set pairs {}
+    set odd {}
+    foreach list $nodes {
+        set inner [lrange $list 1 end-1]
+        lappend pairs [list [lindex $list 0] [lindex $list end]]
+        if {[llength $inner] % 2} {
+            lappend odd [list [lindex $inner end] [lindex $list 0] [lindex $list end]]
+            set pairs [lreplace $pairs end end]
+            set inner [lrange $inner 0 end-1]
+        }
+        foreach {a b} $inner { lappend pairs [list $a $b] }
+    }
+    # offsets from the middle, in slots: blocks of the odd segments first
+    set at {}
+    set blocks [expr {([llength $odd] + 1) / 2}]
+    set k 0
+    foreach triple $odd {
+        lassign $triple node end1 end2
+        set base [expr {3 * ($k / 2)}]
+        set sign [expr {$k % 2 ? -1 : 1}]
+        dict set at $node [expr {$sign * ($base + 1.5)}]
+        dict set at $end1 [expr {-$sign * ($base + 0.5)}]
+        dict set at $end2 [expr {-$sign * ($base + 2.5)}]
+        incr k
+    }
+    set offset [expr {3 * $blocks + 0.5}]
+    foreach pair $pairs {
+        lassign $pair a b
+        dict set at $a [expr {-$offset}]
+        dict set at $b $offset
+        set offset [expr {$offset + 1}]
+    }
+    set reach 0.0
+    dict for {node o} $at { set reach [expr {max($reach, abs($o))}] }
+    set slots [lrepeat [expr {int(2 * $reach + 1)}] ""]
+    dict for {node o} $at { lset slots [expr {int($o + $reach)}] $node }
+    return $slots
+}
+
 proc andbias::divider::divider {name args} {
     variable defaults
     variable spine_gap_um
@@ -229,7 +279,8 @@ proc andbias::divider::divider {name args} {
         lappend ports [lindex $list end]
     }
     lappend ports $body_net
-    set spine_nets [spine_order $nodes]
+    set spine_slots [expr {$separate ? [separate_slots $nodes] : [spine_order $nodes]}]
+    set spine_nets [lsearch -all -inline -not -exact $spine_slots ""]
 
     # Geometry from the rules table.
     set geo [geometry $w $l]
@@ -301,8 +352,10 @@ proc andbias::divider::divider {name args} {
     set x_units [expr {$full_cols * $pitch_x - $space}]
     set spine_x {}
     set k 0
-    foreach net $spine_nets {
-        dict set spine_x $net [expr {$x_units + $spine_gap_um + $spine_um / 2.0 + $k * $spine_pitch}]
+    foreach net $spine_slots {
+        if {$net ne ""} {
+            dict set spine_x $net [expr {$x_units + $spine_gap_um + $spine_um / 2.0 + $k * $spine_pitch}]
+        }
         incr k
     }
     set x_spines_end [expr {[dict get $spine_x [lindex $spine_nets end]] + $spine_um / 2.0}]

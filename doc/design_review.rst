@@ -601,15 +601,31 @@ unless a row says otherwise.
        and draws the bound.
    * - I14.4
      - Found while fixing I14.3: W 5.73, L 0.51, {1 1 2} on 4 rows,
-       separate, read -0.42 % with the wide spines (-0.18 % with the old
-       ones). Each head's track runs to its own net's spine, and with few
-       units per segment the spines' order leaves one segment's tracks
-       longer than another's.
+       separate, read -0.42 % at tt with the wide spines (-0.18 % with the
+       old ones). Each head's track runs to its own net's spine, and the
+       chain's spine order left one segment's heads farther right, on
+       average, than another's.
      - high
-     - None yet. Wider spines lengthen the tracks that cross them; the
-       track lengths must be balanced segment by segment.
-     - Not yet. Not in the sweep, since its row would hide every other
-       divider's figure; named in the closing note of this work.
+     - Separate segments take their spines in pairs mirrored about the
+       middle, so that every segment's heads lie as far right on average;
+       the same divider reads -0.003 % at ff.
+     - Covered. The sweep's ``divider_w5p73_l0p51_1_1_2_r4_separate``
+       passes divider_ratio.
+   * - I14.6
+     - Found by fourteen random separate dividers of W 2.85 and 5.73 um and
+       L 0.51 to 2 um (seed 7), after the fixes above: W 5.73, L 0.62,
+       {1 1 6} on 2 rows read +0.90 % at ff; L 1.03, {3 5 6} on 1 row
+       +0.20 %; L 1.83, {5 2 1 2 1} on 1 row -0.13 %. The old drawing read
+       +0.80, +0.17 and -0.10 %. A segment of an odd count cannot be
+       centred, so its one unit off the middle has tracks half a column
+       pitch longer or shorter than the others', about 1 % of a unit of
+       0.2 kOhm.
+     - high
+     - None yet. The tracks of every unit must be made equal in length, or
+       their resistance negligible, for units under about 1 kOhm.
+     - Not yet. Not in the sweep, since their misses would stand on the
+       divider_ratio row of every divider; named in the closing note of
+       this work, and the issue stays open.
    * - I14.5
      - A mirror of {128 128} or {100 101} on one row was refused with
        ``grid: expected 1 to 200 fingers per row``, naming a parameter the

@@ -103,6 +103,7 @@ namespace eval sweep {
         divider_w5p73_l1p96_2_4_11_11_14_r8_separate divider {device res_xhigh_po w_um 5.73 l_um 1.96 ratio {2 4 11 11 14} rows 8 separate 1}
         divider_w1p41_l0p525_2_4_10_r5 divider {device res_xhigh_po w_um 1.41 l_um 0.525 ratio {2 4 10} rows 5}
         divider_w5p73_l0p51_2_4_10_r8  divider {device res_xhigh_po w_um 5.73 l_um 0.51  ratio {2 4 10} rows 8}
+        divider_w5p73_l0p51_1_1_2_r4_separate divider {device res_xhigh_po w_um 5.73 l_um 0.51 ratio {1 1 2} rows 4 separate 1}
     }
     # Size grid: every L and W of these ranges in 5 nm steps, for each
     # device type, as a 1:1 mirror on one row. The mirrors of one device type

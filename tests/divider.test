@@ -331,6 +331,35 @@ test spine-narrow "a divider of high-resistance units keeps the narrowest spine 
     format %.3f [expr {$x2 - $x1}]
 } -result 0.410
 
+# The mean slot of a segment's heads: an end has one head on its spine, an
+# inner node two.
+proc head_means {ratio} {
+    set nodes [andbias::spice::divider_nodes $ratio 1]
+    set slots [andbias::divider::separate_slots $nodes]
+    lmap list $nodes {
+        set sum 0
+        set weight 0
+        set i 0
+        foreach node $list {
+            set w [expr {$i == 0 || $i == [llength $list] - 1 ? 1 : 2}]
+            incr sum [expr {$w * [lsearch -exact $slots $node]}]
+            incr weight $w
+            incr i
+        }
+        expr {double($sum) / $weight}
+    }
+}
+
+test separate-slots-balanced "separate segments' heads lie as far right on average, odd inner counts too" -body {
+    lmap ratio {{1 1 2} {2 2 2} {8 20 19} {1 1} {3 1 4}} { lsort -unique [head_means $ratio] }
+} -result {4.5 5.5 24.5 1.5 6.5}
+
+test separate-slots-distinct "every net has a slot of its own" -body {
+    set slots [andbias::divider::separate_slots [andbias::spice::divider_nodes {2 2 2} 1]]
+    set nets [lsearch -all -inline -not -exact $slots ""]
+    list [llength $nets] [llength [lsort -unique $nets]]
+} -result {9 9}
+
 test rows-zero "0 rows are refused" -body {
     refused d_rows0 { andbias::divider d_rows0 [divider_params rows 0] }
 } -returnCodes error -match glob -result {rows: *1 to 3*}

@@ -122,7 +122,13 @@ units it joins. We draw the spines wide enough that one as tall as the array
 holds at most 0.2 % of a unit's resistance, so low-resistance units get wide
 spines. A divider that would need spines wider than 20 um is refused, and the
 error names the shortest unit that fits; that bound is the library's, to keep
-the cell's width in reason.
+the cell's width in reason. Separate segments take their spines in pairs
+mirrored about the middle, so that no segment's tracks are longer on average.
+
+Dividers of units under about 1 kOhm (the wide units at short lengths) can
+still miss divider_ratio where a segment has an odd count of units: one such
+divider read +0.90 % (the review table, row I14.6). Use units of 1 kOhm or
+more where the ratio matters.
 
 | parameter | default | range |
 |---|---|---|
