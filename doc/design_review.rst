@@ -508,10 +508,16 @@ changes that shortened it found two faults of their own.
      - The size grid is one tile per device type: ``andbias::tile`` places
        the 121 mirrors of each type whole, each with its own ring and ports,
        at rule spacing in one cell. No size leaves the grid.
-     - Covered. ``tests/tile.test`` reads the sizes each tile holds from its
+     - Partly. ``tests/tile.test`` reads the sizes each tile holds from its
        layout and compares them with the grid, and fails a copy with a member
        taken out or placed twice. The times before and after are in the
-       primitives report.
+       primitives report: on two cores the sign-off run went from 1226 s to
+       1059 s (DRC, LVS and extraction much shorter), short of the issue's
+       target of 650 s. The mirror bench's three runs take about 300 s each,
+       and most of that is ngspice expanding the kit's transistor
+       subcircuits, which takes longer per transistor the more a deck holds
+       (100, 400, 800 and 1,452 pfet instances in one deck took 1.5, 5.5, 19
+       and 70 s); tiling does not change the count.
    * - I13.2
      - ngspice 45 reads a node named like a ``.param`` (``vdd``) as that
        parameter, ``{vdd}``, from the 100th node of a subcircuit instance on,

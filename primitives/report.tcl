@@ -146,13 +146,8 @@ proc report::cell_worst {outputs {limits {min -1 max 1}}} {
 # The layout check's verdict per cell from build/check.tsv: pass or FAIL.
 proc report::check_status {tsv_text} {
     set status {}
-    foreach row [lrange [split [string trim $tsv_text] \n] 1 end] {
-        set fields [split $row \t]
-        if {[llength $fields] != 3 || [lindex $fields 1] ni {0 1}} { error "report: garbled check row '$row'" }
-        lassign $fields cell passed
-        if {![dict exists $status $cell] || !$passed} {
-            dict set status $cell [expr {$passed ? "pass" : "FAIL"}]
-        }
+    dict for {cell counts} [check_arrays $tsv_text] {
+        dict set status $cell [expr {[dict get $counts passed] == [dict get $counts arrays] ? "pass" : "FAIL"}]
     }
     if {[dict size $status] == 0} { error "report: the layout check table is empty" }
     return $status
@@ -378,8 +373,8 @@ proc report::main {argv} {
     # times before and after, as recorded
     set times [file join $root doc reports primitives-times.tsv]
     append out "\nSign-off times on two cores, each run of `bash .ci/run` on a clean clone pinned with "
-    append out "`taskset` to two cores (seconds of each check as its report.json sums them over the "
-    append out "cells, the wall time of the sign-off run and of the whole of `.ci/run`, and the peak "
+    append out "`taskset` to two cores (seconds of each check as its report.json gives them, "
+    append out "the wall time of the sign-off run and of the whole of `.ci/run`, and the peak "
     append out "memory of the mirror bench's ngspice run, the largest), from `doc/reports/primitives-times.tsv`:\n\n"
     append out [times_table [read_file $times]]
 

@@ -244,17 +244,18 @@ cell.
 ## Sign-off figures
 
 Each kind's electrical row of the specification, after extraction at tt, ss
-and ff, as the clean-clone run of `.ci/run` on commit 087d165, pinned to 2
-cores, measured it (SIGNOFF PASS: all 438 swept cells clean in DRC, LVS and
-extraction and in the layout check, every row met; the sign-off run took
-1295 s and the whole of `.ci/run` 1426 s). The report of that run,
-`doc/reports/primitives.md`, lists every cell and output.
+and ff, as the clean-clone run of `.ci/run` on commit 9f06c90, pinned to 2
+cores, measured it (SIGNOFF PASS: all 89 swept cells, the size grid's three
+tiles among them, clean in DRC, LVS and extraction and in the layout check,
+every row met; the sign-off run took 967 s and the whole of `.ci/run`
+1146 s). The report of that run, `doc/reports/primitives.md`, lists every
+cell and output.
 
 | row | limit | worst figure | cell | corner |
 |---|---|---|---|---|
 | mirror_ratio | -0.5 to 0.5 % | +0.391 % | grid_p_w0p47_l0p355 | ff |
-| diffpair_balance | -0.2 to 0.2 % | +0.134 % | diffpair_n_f2_r1 | ff |
-| divider_ratio | -0.1 to 0.1 % | -0.056 % | divider_w0p69_l0p51_1_1_1_1_r4 | ff |
+| diffpair_balance | -0.2 to 0.2 % | -0.003 % | diffpair_lvt_w26p6_l1p65_f2_r1 | ff |
+| divider_ratio | -0.1 to 0.1 % | +0.058 % | divider_w1p41_l0p525_2_4_10_r5 | ff |
 | pnp_dvbe | -0.5 to 0.5 mV | +0.142 mV | pnparray_w0p68_s5_d1 | ff |
 | bus_isolation | at most -60 dB | -240 dB | every bus | all |
 
