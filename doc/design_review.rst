@@ -523,7 +523,8 @@ changes that shortened it found two faults of their own.
        parameter, ``{vdd}``, from the 100th node of a subcircuit instance on,
        and leaves that node floating. In the first tiled run the sources of
        the later pfet members floated near 1.2 V, and mirror_ratio read
-       +6.1 % on ``grid_p_w0p46_l0p355`` at tt.
+       +6.1 % on ``grid_p_w0p46_l0p355`` at tt (the first sign-off run of
+       the tiled sweep, on the tree that became 3312f06).
      - high
      - The mirror deck gives every tile its supply through ``vdd_tile``,
        joined to ``vdd`` by a 0 V source.
@@ -548,7 +549,10 @@ Issue 14
 
 Pairs, dividers and a mirror that a new user tried outside the sweep, and
 what the work on them found besides. Figures are at tt after RC extraction
-unless a row says otherwise.
+unless a row says otherwise. The issue's figures are its own; the others come
+from ``signoff run`` on small configurations that held only the cells named,
+drawn by the library as it stood between commits 3312f06 and 9f06c90, and,
+where a row names a sweep cell, from the sweep's sign-off run of 9f06c90.
 
 .. list-table::
    :header-rows: 1
