@@ -41,6 +41,14 @@ bins:
 card:
 	tclsh iref/card.tcl build/kit
 
+# the start-up study of the reference and its plot (doc/pictures/startup_drive.svg)
+startup: netlist
+	@status=0; tclsh iref/startup_study.tcl build/xschem/iref.spice build/startup_study || status=$$?; \
+	tclsh iref/plot.tcl build/startup_study/curves.tsv doc/pictures/startup_drive.svg \
+		-x branch_ua -y up_mv -group run -hline 0:zero \
+		-title "OTA drive below the correct state, mismatch samples" \
+		-xlabel "branch current, uA" -ylabel "drive up, mV" || status=1; exit $$status
+
 # the device tables of the sizing (iref/tables/), from ngspice runs
 tables:
 	tclsh iref/devices.tcl iref/tables
@@ -52,4 +60,4 @@ sizing: card
 clean:
 	rm -rf build
 
-.PHONY: all generate netlist test check report pictures bins clean card tables sizing
+.PHONY: all generate netlist test check report pictures bins clean card tables sizing startup

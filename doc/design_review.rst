@@ -5,7 +5,7 @@ This table holds one row for each finding of every design review of the plan
 ("andbias: architecture", section 5). These are the plan's own review, the
 review of the first change and the review of release 2's work orders, all in
 "andbias: design review of the plan", the second review of the plan, and the
-cases of issues 6, 13, 14, 15 and 16. Each row gives the failing case, its
+cases of issues 6, 13, 14, 15, 16 and 17. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 A row says a finding is covered only where that test or run is part of
@@ -350,14 +350,22 @@ first change", with the severities given there.
        study sweeps the forced current to 15 uA ("andbias: architecture",
        section 2).
      - Partly. ``make sizing`` at commit 653adb6 derives R1, R2a and R2b as
-       26, 20 and 19 units with the imbalance in its equations, sizes a
-       resistive pull-up for a release at 4.5 uA, and prints the release
-       (2.7 to 8.3 uA) against the stuck range (2.2 to 3.7 uA) and the
-       operating current at every point, the release above the stuck range
-       by 0.30 uA at the least. Open: ``release2:schematic`` for the
-       start-up and its release study to 15 uA, and
-       ``release2:bench:start_fast`` and ``release2:bench:start_slow``. On
-       the drawing side, R1, R2a and R2b as one matched block with R2b below
+       26, 20 and 19 units with the imbalance in its equations and sizes a
+       resistive pull-up for a release at 4.5 uA. The start-up study
+       (``iref/startup_study.tcl``, ``make startup``, "Start-up of the
+       reference") forces the core's current from 0 to 15 uA at every
+       corner, -40, 27 and 125 C and both supply limits, in both resistor
+       views, with 30 mismatch samples at the three points of least drive.
+       Without mismatch the OTA drives the core up everywhere between the
+       release (1.7 to 4.8 uA) and the correct state, by 9.2 mV at the
+       least. With mismatch one sample of 90 drives it down at 8.17 uA,
+       above its release at 1.98 uA (kit view, ss, -40 C, 1.62 V), so the
+       current-copy release is not enough (row I17.1). The study runs in
+       ``tests/startup.test`` as the listed miss
+       ``tests:startup.test:study-drawn``; the start-up that holds on until
+       R1 carries its correct voltage is issue 23's. Both ramp benches meet
+       their rows at every corner (``signoff run signoff/iref.toml``). On the
+       drawing side, R1, R2a and R2b as one matched block with R2b below
        R2a are the sweep cells ``divider_w0p35_l1_r1_r2a_r2b``,
        ``divider_w0p69_l2_r1_r2a_r2b`` and ``divider_w0p35_l10_r1_r2a_r2b``
        (ratio {8 20 19}, separate), which meet divider_ratio in
@@ -507,8 +515,17 @@ Two cases, read from the plan and not simulated. S1 and S2 are its cases 1 and
        current, or releases only above the largest R2-only current at every
        corner. Both ramp benches run mismatch samples at -40 C and at 1.62 and
        1.98 V. C2 sets how the release is built.
-     - Not yet, ``release2:schematic``, ``release2:bench:start_fast`` and
-       ``release2:bench:start_slow``.
+     - Partly. Both ramp benches run 10 mismatch samples at ss and sf, at
+       -40 C and at 1.62 and 1.98 V, as the project's rows
+       ``startup_fast_mismatch`` and ``startup_slow_mismatch`` with their
+       settled rows in ``signoff run signoff/iref.toml``, and every sample
+       settles above 7 uA within 20 us; a run of 100 samples of each is in
+       "Start-up of the reference". The ramps do not reach the stuck state,
+       since the loop capacitor starts the core on a ramp (review X1). The
+       start-up study shows the case itself: with mismatch the OTA can drive
+       the core down above the release (row I17.1), so the start-up must stay
+       on until the PNPs conduct, which is issue 23's, as listed in
+       ``tests:startup.test:study-drawn``.
    * - S2
      - The mirror primitive cannot draw the cascode array or the OTA load with
        Mdrv. A plain mirror ties every source and every gate. A stacked
@@ -939,3 +956,80 @@ lines unless a row says ``signoff run``.
      - Each bench seeds an ``op`` per point with ``.nodeset`` values taken
        from the point before, starting from the ramp's end.
      - Covered by ``tests/benches.test`` and the guard.
+
+
+Issue 17
+--------
+
+What the start-up benches and the start-up study found. Figures are from
+``signoff run signoff/iref.toml`` and ``make startup`` at the commits named in
+"Start-up of the reference", unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - I17.1
+     - The current-copy start-up lets go where mismatch can still drive the
+       core down. In the study, sample 1728 in the kit view at ss, -40 C,
+       1.62 V drives down at 8.17 uA, above its release at 1.98 uA and below
+       the PNPs' turn-on, so a restart could stick there with R1 under
+       20 mV. Without mismatch the least drive above the release is 9.2 mV.
+     - high
+     - None in this issue. The start-up is to hold on until R1 carries its
+       correct voltage (issue 23, "andbias: architecture", section 2,
+       restart and the loop capacitor).
+     - ``tests/startup.test``, the listed miss
+       ``tests:startup.test:study-drawn``.
+   * - I17.2
+     - A core without Msu starts on a supply ramp: the loop capacitor from XC
+       to VDD pulls X up with the supply, so the ramp rows cannot catch a
+       missing or open start-up device (review X1).
+     - high
+     - None in this issue; the capacitor moves to VSS and the start-up is
+       redrawn in issue 23.
+     - ``tests/startup.test``, the listed miss
+       ``tests:startup.test:no-startup-device-fast``.
+   * - I17.3
+     - Six of 120 ramps of mismatch samples at -40 C (tt and sf) ended on a
+       state no circuit holds, with A at -2.5 MV or B at 2.4 V above a 1.62 V
+       supply, and printed no figure. The same decks settled at 11.3 to
+       11.7 uA with a finer step, a tighter reltol or another gmin.
+     - medium
+     - The ramp benches integrate with reltol 1e-4 (14 % more time on a slow
+       ramp); all 120 samples settle.
+     - ``signoff run signoff/iref.toml``, the project's mismatch rows;
+       ``tests/benches.test`` checks the option in both decks.
+   * - I17.4
+     - The own runs of a bench (``iref/benchrun.tcl``) ran ngspice without
+       the .spiceinit that signoff gives its runs, whose HSPICE compatibility
+       sent one of those mismatch ramps onto another path.
+     - medium
+     - ``iref::benchrun::run`` writes signoff's .spiceinit into each run
+       folder. The study and the device tables keep ngspice's own settings:
+       the study's sweep reads the same drive within 0.1 % and runs twelve
+       times faster without it.
+     - ``tests/cardview.test``, ``tests/loopcheck.test`` and
+       ``tests/startup.test`` run through it.
+   * - I17.5
+     - The settled start-up rows read 6.685 uA at ss, 125 C in the kit view,
+       under their 7 uA, because the kit's resistor body is flat in ngspice.
+     - medium
+     - None, the design is sized for the card (C1). The rows stand as
+       'tool:' rows with both figures, and ``iref/cardstart.tcl`` runs both
+       ramps there in the card view: 8.779 uA.
+     - ``tests/startup.test``, ``cardstart-drawn``.
+   * - I17.6
+     - The study's first sweep, upward from zero current, stepped at
+       ff, 125 C, 1.98 V onto the resistor strings' false solution with B at
+       3.35 V, and found no correct state.
+     - medium
+     - The sweep runs downward from 16.6 uA, and a net beyond the rails in
+       any row fails the run.
+     - ``tests/startup.test``, ``sweep-rails``.
+

@@ -24,9 +24,9 @@ proc iref::benchrun::inputs {argv bench check} {
 # dropped, and a corner's models, the
 # temperature, the supply and the block's netlist put in after its title,
 # as signoff assembles a run. options: resistors FILE (the card view's
-# models in place of the kit's), mismatch 0|1.
+# models in place of the kit's), mismatch 0|1, seed N.
 proc iref::benchrun::assemble {deck netlist corner temp_c vdd_v args} {
-    set options [dict merge {resistors "" mismatch 0} $args]
+    set options [dict merge {resistors "" mismatch 0 seed 1} $args]
     set lines [split $deck \n]
     set title [lindex $lines 0]
     if {[string trim $title] eq "" || [string index $title 0] eq "."} {
@@ -52,7 +52,7 @@ proc iref::benchrun::assemble {deck netlist corner temp_c vdd_v args} {
     if {$inside ne ""} { error "benchrun: the deck's subcircuit $inside has no .ends" }
     if {![file readable $netlist]} { error "benchrun: cannot read the block's netlist $netlist" }
     set header [list $title {*}[iref::kit::model_lines $corner resistors [dict get $options resistors] \
-        mismatch [dict get $options mismatch]] ".option seed=1" ".temp $temp_c" ".param vdd=$vdd_v" \
+        mismatch [dict get $options mismatch]] ".option seed=[dict get $options seed]" ".temp $temp_c" ".param vdd=$vdd_v" \
         ".include [file normalize $netlist]"]
     return "[join [concat $header $kept] \n]\n"
 }
@@ -71,7 +71,9 @@ proc iref::benchrun::figures {text name} {
     return $values
 }
 
-# Runs a bench deck on a netlist at one point; returns ngspice's output.
+# Runs a bench deck on a netlist at one point with signoff's .spiceinit;
+# returns ngspice's output. Without its HSPICE compatibility a ramp of a
+# mismatch sample took another path than signoff's run of the same deck.
 proc iref::benchrun::run {deck netlist corner temp_c vdd_v dir name args} {
-    return [iref::kit::run [assemble $deck $netlist $corner $temp_c $vdd_v {*}$args] $dir $name]
+    return [iref::kit::run [assemble $deck $netlist $corner $temp_c $vdd_v {*}$args] $dir $name $iref::kit::signoff_init]
 }

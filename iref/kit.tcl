@@ -70,11 +70,23 @@ proc iref::kit::model_lines {name args} {
     return $lines
 }
 
+# The .spiceinit lines that signoff gives its runs of this kit.
+variable iref::kit::signoff_init {
+    "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"
+}
+
 # Runs ngspice in batch on a deck in its own folder: writes DIR/NAME.sp, runs
 # it there and returns its output. An ngspice that fails to start, exits
 # with an error or prints an error line is an error, with the log's path.
-proc iref::kit::run {deck dir name} {
+# init: lines of a .spiceinit in the folder, none by default.
+proc iref::kit::run {deck dir name {init {}}} {
     file mkdir $dir
+    file delete [file join $dir .spiceinit]
+    if {[llength $init]} {
+        set f [open [file join $dir .spiceinit] w]
+        puts $f [join $init \n]
+        close $f
+    }
     set sp [file join $dir $name.sp]
     set f [open $sp w]
     puts -nonewline $f $deck

@@ -25,7 +25,7 @@ proc slurp {path} {
 if {[catch {
     source [file join $root iref netlist.tcl]
     iref::netlist::schematic [file join $root iref iref.sch] [file join $scratch xschem iref.spice] subckt
-    foreach bench {op temp line comp loop} {
+    foreach bench {op temp line comp loop start_fast start_slow} {
         iref::netlist::schematic [file join $root iref benches $bench.sch] \
             [file join $scratch xschem benches $bench.spice] deck
     }
@@ -440,6 +440,92 @@ test loop-stale-copy {a copy whose branch 1 carries 11 uA, 1.25 % more in all, i
     set out [loop_output {} {"b1 VDD IOUT1 i=10u" "b1 VDD IOUT1 i=11u"}]
     list [silent $out] [string match "the copy iref_loop carries 1.2* % more or less current than the block iref, netlist it again" \
         [reason $out loop]]
+} -result {1 1}
+
+# 7. The start-up benches on stand-ins whose branch 1 follows a known wave
+# (tests/cases/startup_standin_*.spice, tests/cases/benches_standins.md).
+
+proc ramp_output {bench standin {temp_c 27} {vdd_v 1.8}} {
+    global runs
+    set key [list $bench $standin $temp_c $vdd_v]
+    if {![info exists runs($key)]} {
+        set runs($key) [run_deck [assembled $bench [slurp [file join $::root tests cases startup_standin_$standin.spice]] $temp_c $vdd_v]]
+    }
+    return $runs($key)
+}
+
+test ramp-deck-frame {supply ramps of 100 ns and 1 ms from 0 V, a 200 us window after each, 0.5 us steps and reltol 1e-4 from all nodes at 0 V} -body {
+    set found {}
+    foreach {bench ramp stop} {start_fast 100n 200.1u start_slow 1m 1.2m} {
+        set lines [split [deck_text $bench] \n]
+        set row {}
+        foreach line [list "Vsupply supply GND dc {vdd} pwl(0 0 $ramp {vdd})" "Vout1 out1 GND 0.8" "set num_threads=1" \
+                ".option rshunt=1e11" ".option method=gear" ".option reltol=1e-4" "tran 0.5u $stop 0 0.5u uic"] {
+            lappend row [llength [lsearch -all -exact $lines $line]]
+        }
+        lappend row [regexp -line -nocase {^\s*\.(ic|nodeset)\M} [deck_text $bench]]
+        lappend found $row
+    }
+    set found
+} -result {{1 1 1 1 1 1 1 0} {1 1 1 1 1 1 1 0}}
+
+# The supply ramps to 1.8 V in 100 ns and crosses 1.62 V at 90 ns. Branch 1
+# is 10 uA times v(n) / 1.8 V, n the supply through 20 kOhm onto 1 nF (tau
+# 20 us). For a ramp of length T, after it v(n) = V (1 - k exp(-t / tau))
+# with k = (tau / T) (exp(T / tau) - 1) = 1.0025042. At the window's end,
+# 200.1 us, v(n) = 0.99995471 V; 95 % of that is crossed at t = -tau
+# ln((1 - 0.94995698) / k) = 59.9475 us: t95 = 59.9475 - 0.090 = 59.857 us,
+# about 3 tau. Gear integration at the bench's 0.5 us steps runs the RC
+# about 0.01 us early, hence the 0.05 us tolerance.
+test ramp-fast-rc {fast ramp: an RC of 20 us reaches 95 % 59.857 us after 1.62 V, and ends at 10 uA} -body {
+    set out [ramp_output start_fast rc]
+    list [within [figures $out t95_us 1] 59.857 0.05] [within [figures $out end_ua 1] 9.9995 1e-3]
+} -result {ok ok}
+
+# On the 1 ms ramp, v(n) = (V / T) (t - tau (1 - exp(-t / tau))) lags the
+# ramp by tau: it reaches 95 % of its end value (0.9999991 V) at 0.95 T +
+# tau = 970.0 us, and the supply crosses 1.62 V at 0.9 T = 900 us, so
+# t95 = 70.0 us.
+test ramp-slow-rc {slow ramp: the same RC reaches 95 % 70 us after the supply crosses 1.62 V} -body {
+    set out [ramp_output start_slow rc]
+    list [within [figures $out t95_us 1] 70.0 0.01] [within [figures $out end_ua 1] 10.0 1e-3]
+} -result {ok ok}
+
+# At 1.62 V the slow ramp crosses 1.62 V at its end, 1 ms, where the RC is
+# within tau / T = 2 % of the supply, above 95 %: t95 reads 0.
+test ramp-slow-rc-1p62 {slow ramp to 1.62 V: the RC is above 95 % when the supply reaches 1.62 V at 1 ms, t95 reads 0} -body {
+    within [figures [ramp_output start_slow rc 27 1.62] t95_us 1] 0 1e-9
+} -result ok
+
+# Branch 1 rises to 20 uA at 10 us, falls to 5 uA at 40 us and rises to its
+# end value of 10 uA at 60 us. It crosses 9.5 uA up at 4.75 us, down at
+# 10 + 30 (10.5 / 15) = 31 us and up again at 40 + 20 (4.5 / 5) = 58 us:
+# the last upward crossing gives t95 = 58 - 0.09 = 57.91 us, where the first
+# would give 4.66 us and a falling edge 30.91 us.
+test ramp-dip {fast ramp: the last upward crossing counts, not the first nor the falling edge} -body {
+    within [figures [ramp_output start_fast dip] t95_us 1] 57.91 0.01
+} -result ok
+
+# Branch 1 overshoots to 30 uA at 2 us and falls back to its end value of
+# 10 uA at 100 us from above: the only crossing of 9.5 uA is upward at
+# 2 (9.5 / 30) = 0.6333 us, t95 = 0.5433 us.
+test ramp-overshoot {fast ramp: an overshoot falling back to the end value from above reads its one upward crossing} -body {
+    within [figures [ramp_output start_fast overshoot] t95_us 1] 0.5433 0.01
+} -result ok
+
+test ramp-above {fast ramp: a branch at its end value before the supply reaches 1.62 V reads 0} -body {
+    list [within [figures [ramp_output start_fast above] t95_us 1] 0 1e-9] [within [figures [ramp_output start_fast above] end_ua 1] 10.0 1e-4]
+} -result {ok ok}
+
+# -15 pA, less the 8 pA of the 100 GOhm shunt at 0.8 V on the output
+test ramp-stuck {a core stuck at zero reads t95 0, and its end current, -23 pA, under the 7 uA floor} -body {
+    set out [ramp_output start_fast stuck]
+    list [within [figures $out t95_us 1] 0 1e-9] [within [figures $out end_ua 1] -2.3e-5 1e-6]
+} -result {ok ok}
+
+test ramp-rails {an inner net beyond the rails at the window's end prints no figure} -body {
+    set out [ramp_output start_fast rails]
+    list [silent $out] [string match "an inner net lies * mV beyond the rails, no solution of the circuit" [reason $out start_fast]]
 } -result {1 1}
 
 file delete -force $scratch

@@ -15,6 +15,7 @@ not met yet is listed, a row each, in `signoff/pending`.
     make netlist  # xschem netlists of the reference and its benches (build/xschem/), part of make generate
     make sizing   # the reference's hand-analysis sizing: writes iref/sizes.tcl, prints its table
     make tables   # the device tables the sizing reads (iref/tables/), from ngspice runs
+    make startup  # the reference's start-up study and its plot (doc/iref_startup.md)
     make card     # the kit's resistor models with the card's temperature coefficient (build/kit/)
 
 `make test` is what CI runs (`bash .ci/run`, which installs and checks the tools
@@ -34,7 +35,7 @@ means every failing item is on the open list.
 |---|---|---|
 | `andbias/` | the Tcl package: `rules.tcl` (the one rules table), `draw.tcl`, `pattern.tcl`, `bins.tcl`, `spice.tcl`, `ring.tcl`, `mosarray.tcl`, `mirror.tcl`, `diffpair.tcl`, `divider.tcl`, `pnparray.tcl`, `biasbus.tcl` (the shielded bias bus), `tile.tcl` (whole cells placed in one), `bench.tcl`, and the layout check `check.tcl` | `package require andbias` in Magic |
 | `primitives/` | the parameter sweep, the bench decks it writes, the layout check of every swept cell, the model-bin generator, the report | `make generate`, `make check` |
-| `iref/` | the reference: the kit's model lines and ngspice runs (`kit.tcl`), the card's resistor temperature coefficient (`card.tcl`), the device tables and their generator (`tables/`, `devices.tcl`, `tables.tcl`), the sizing (`sizing.tcl`) and the sizes it writes (`sizes.tcl`), the schematic and its symbol (`iref.sch`, `iref.sym`, netlisted by `netlist.tcl`), its benches (`benches/`), and the own checks that stand in where signoff cannot judge yet (`cardview.tcl`, the drift in the card view; `loopcheck.tcl`, the phase margin; both run a bench through `benchrun.tcl`) | `make tables`, `make sizing`, `make netlist`, `signoff run signoff/iref.toml` |
+| `iref/` | the reference: the kit's model lines and ngspice runs (`kit.tcl`), the card's resistor temperature coefficient (`card.tcl`), the device tables and their generator (`tables/`, `devices.tcl`, `tables.tcl`), the sizing (`sizing.tcl`) and the sizes it writes (`sizes.tcl`), the schematic and its symbol (`iref.sch`, `iref.sym`, netlisted by `netlist.tcl`), its benches (`benches/`), the start-up study (`startup_study.tcl`), the own checks that stand in where signoff cannot judge yet (`cardview.tcl`, the drift in the card view; `cardstart.tcl`, the settled start-up current in the card view; `loopcheck.tcl`, the phase margin; each runs a bench through `benchrun.tcl`), and the plot writer of the documents (`plot.tcl`) | `make tables`, `make sizing`, `make netlist`, `make startup`, `signoff run signoff/iref.toml` |
 | `signoff/` | sign-off configurations, the locked tables, the open list | `signoff run signoff/primitives.toml` |
 | `tests/` | tcltest suites, cases the project wrote (`cases/`), files from elsewhere (`fixtures/`) | `make test` |
 | `doc/` | the design review table (`design_review.rst`) and the reports of sign-off runs | - |

@@ -48,3 +48,23 @@ gate has 1 MOhm to VSS, so the loop gain is 1001 x 1 MOhm / 1.001 MOhm =
 the gain falls through 1 at f2, with a phase margin of
 135 - atan(707.106) = 45.081 degrees. A gain of 0.5 never reaches 1 and a
 gain of -1001 is positive feedback, and neither prints a figure.
+
+## The start-up ramps
+
+`startup_standin_*.spice` hold the same inner nets, branches 2 to 8 at
+10 uA, and a branch 1 of known shape in time, for the start-up benches'
+t95 and end figures. The fast ramp reaches 1.8 V in 100 ns and crosses
+1.62 V at 90 ns; the slow one reaches it in 1 ms and crosses 1.62 V at
+900 us.
+
+| Stand-in | Branch 1 | start_fast reads | start_slow reads |
+|---|---|---|---|
+| `startup_standin_rc.spice` | 10 uA times v(n) / 1.8 V, n the supply through 20 kOhm onto 1 nF (tau 20 us) | t95 59.857 us, 3 tau after the ramp less 90 ns | t95 70.0 us, the RC's lag of tau after 0.95 of the ramp; 0 at 1.62 V |
+| `startup_standin_dip.spice` | up to 20 uA at 10 us, down to 5 uA at 40 us, up to 10 uA at 60 us | t95 57.91 us, the late upward crossing of 9.5 uA at 58 us, not the first at 4.75 us nor the falling one at 31 us | - |
+| `startup_standin_overshoot.spice` | up to 30 uA at 2 us, back to 10 uA at 100 us from above | t95 0.5433 us, the one upward crossing at 0.6333 us | - |
+| `startup_standin_above.spice` | 10 uA from 50 ns | t95 0, above before the supply reaches 1.62 V | - |
+| `startup_standin_stuck.spice` | -15 pA, a core stuck at zero | t95 0, end -23 pA with the output's 8 pA shunt current | - |
+| `startup_standin_rails.spice` | 10 uA, X at 2.2 V | no figure, a net beyond the rails | - |
+
+`startup_no_msu.patch` is a deliberate test bug for `tests/startup.test`: it
+takes the start-up device Msu out of a copy of the reference's netlist.
