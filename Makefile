@@ -45,8 +45,8 @@ card:
 startup: netlist
 	@status=0; tclsh iref/startup_study.tcl build/xschem/iref.spice build/startup_study || status=$$?; \
 	tclsh iref/plot.tcl build/startup_study/curves.tsv doc/pictures/startup_drive.svg \
-		-x branch_ua -y up_mv -group run -hline 0:zero \
-		-title "OTA drive below the correct state, mismatch samples" \
+		-x branch_ua -y up_mv -group run -label point -hline 0:zero \
+		-title "OTA drive below the correct state, 30 mismatch samples at each point" \
 		-xlabel "branch current, uA" -ylabel "drive up, mV" || status=1; exit $$status
 
 # the device tables of the sizing (iref/tables/), from ngspice runs

@@ -6,7 +6,7 @@ namespace eval iref::plot {
     variable colours {#1f77b4 #d62728 #2ca02c #ff7f0e #9467bd #8c564b #e377c2 #17becf}
     variable defaults {title "" xlabel "" ylabel "" width 640 height 400 hlines {} legend 1}
     variable usage "tclsh iref/plot.tcl DATA.tsv OUT.svg -x COLUMN -y COLUMN ?-group COLUMN?\
-        ?-title TEXT? ?-xlabel TEXT? ?-ylabel TEXT? ?-hline VALUE:LABEL? ..."
+        ?-label COLUMN? ?-title TEXT? ?-xlabel TEXT? ?-ylabel TEXT? ?-hline VALUE:LABEL? ..."
 }
 
 # A finite number, as Tcl reads it. Tcl takes Inf and NaN for doubles, which
@@ -267,35 +267,39 @@ proc iref::plot::svg {series {options {}}} {
         }
     }
 
-    # series
+    # series: one colour and one legend entry for each label
     set count [llength $series]
     set stroke_width [expr {$count > 8 ? 0.75 : 1.5}]
-    set index 0
+    set labels {}
+    foreach one $series {
+        if {[lindex $one 0] ni $labels} { lappend labels [lindex $one 0] }
+    }
     foreach one $series {
         lassign $one label xs ys
         set points {}
         foreach x $xs y $ys {
             lappend points "[num [expr {$left + ($x - $x_low) * $x_scale}]],[num [expr {$box_bottom - ($y - $y_low) * $y_scale}]]"
         }
+        set index [lsearch -exact $labels $label]
         set colour [lindex $colours [expr {$index % [llength $colours]}]]
         lappend out "<polyline fill=\"none\" stroke=\"$colour\" stroke-width=\"$stroke_width\"\
             stroke-linejoin=\"round\" points=\"[join $points { }]\"/>"
-        incr index
     }
 
     # legend, top right inside the box
+    set distinct [llength $labels]
     if {$legend} {
-        set shown [lrange $series 0 7]
+        set shown [lrange $labels 0 7]
         set rows [llength $shown]
-        if {$count > 8} {
-            set more "and [expr {$count - 8}] more"
+        if {$distinct > 8} {
+            set more "and [expr {$distinct - 8}] more"
             incr rows
         }
         set chars 1
-        foreach one $shown {
-            set chars [expr {max($chars, [string length [lindex $one 0]])}]
+        foreach label $shown {
+            set chars [expr {max($chars, [string length $label])}]
         }
-        if {$count > 8} {
+        if {$distinct > 8} {
             set chars [expr {max($chars, [string length $more])}]
         }
         set legend_w [expr {7 * $chars + 44}]
@@ -305,15 +309,15 @@ proc iref::plot::svg {series {options {}}} {
         lappend out "<rect x=\"$legend_x\" y=\"$legend_y\" width=\"$legend_w\" height=\"$legend_h\"\
             fill=\"white\" fill-opacity=\"0.85\" stroke=\"#999999\"/>"
         set index 0
-        foreach one $shown {
+        foreach label $shown {
             set y [expr {$legend_y + 16 * $index + 16}]
             set colour [lindex $colours $index]
             lappend out "<line x1=\"[expr {$legend_x + 8}]\" y1=\"[expr {$y - 4}]\" x2=\"[expr {$legend_x + 30}]\"\
                 y2=\"[expr {$y - 4}]\" stroke=\"$colour\" stroke-width=\"2\"/>" \
-                "<text x=\"[expr {$legend_x + 36}]\" y=\"$y\">[escape [lindex $one 0]]</text>"
+                "<text x=\"[expr {$legend_x + 36}]\" y=\"$y\">[escape $label]</text>"
             incr index
         }
-        if {$count > 8} {
+        if {$distinct > 8} {
             set y [expr {$legend_y + 16 * $index + 16}]
             lappend out "<text x=\"[expr {$legend_x + 36}]\" y=\"$y\">[escape $more]</text>"
         }
@@ -338,7 +342,7 @@ proc iref::plot::main {argv} {
     variable usage
 
     # arguments
-    set known {-x -y -group -title -xlabel -ylabel -hline}
+    set known {-x -y -group -label -title -xlabel -ylabel -hline}
     set positional {}
     set given {}
     set hlines {}
@@ -382,7 +386,7 @@ proc iref::plot::main {argv} {
     # columns
     lassign [read_tsv $data] names rows
     set columns {}
-    foreach option {-x -y -group} {
+    foreach option {-x -y -group -label} {
         if {![dict exists $given $option]} {
             continue
         }
@@ -398,6 +402,7 @@ proc iref::plot::main {argv} {
     set x_name [dict get $given -x]
     set y_name [dict get $given -y]
     set points {}
+    set names_of {}
     set line_number 1
     foreach row $rows {
         incr line_number
@@ -412,6 +417,12 @@ proc iref::plot::main {argv} {
         if {[dict exists $columns -group]} {
             set group [lindex $row [dict get $columns -group]]
         }
+        if {![dict exists $names_of $group]} {
+            dict set names_of $group $group
+            if {[dict exists $columns -label]} {
+                dict set names_of $group [lindex $row [dict get $columns -label]]
+            }
+        }
         dict lappend points $group $x $y
     }
     if {[dict size $points] == 0} {
@@ -425,7 +436,7 @@ proc iref::plot::main {argv} {
             lappend xs $x
             lappend ys $y
         }
-        lappend series [list $group $xs $ys]
+        lappend series [list [dict get $names_of $group] $xs $ys]
     }
 
     # plot

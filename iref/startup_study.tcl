@@ -417,13 +417,13 @@ proc iref::study::table {results} {
 # rows for the plot.
 proc iref::study::curves_tsv {results curves_name} {
     upvar $curves_name curves
-    set lines [list [join {run branch_ua up_mv} \t]]
+    set lines [list [join {run point branch_ua up_mv} \t]]
     foreach {job figures} $results {
         lassign $job view point seed
         foreach row $curves($job) {
             if {[dict get $row branch_ua] > [dict get $figures op_ua]} break
-            lappend lines [join [list "[join $point _]_${view}_$seed" [number [dict get $row branch_ua] 4] \
-                [number [dict get $row up_mv] 4]] \t]
+            lappend lines [join [list "[join $point _]_${view}_$seed" "[join $point {, }], $view view" \
+                [number [dict get $row branch_ua] 4] [number [dict get $row up_mv] 4]] \t]
         }
     }
     return [join $lines \n]

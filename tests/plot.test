@@ -125,7 +125,14 @@ test plot-main-script "the script writes the same bytes each run and fails with 
     list [expr {[slurp [file join $scratch first.svg]] eq [slurp [file join $scratch second.svg]]}] \
         [catch {exec tclsh $script $sweep [file join $scratch bad.svg] -x vdd_v -y i_ua -colour red} message] \
         $message
-} -result {1 1 {plot: unknown option -colour, expected one of -x, -y, -group, -title, -xlabel, -ylabel, -hline}}
+} -result {1 1 {plot: unknown option -colour, expected one of -x, -y, -group, -label, -title, -xlabel, -ylabel, -hline}}
+
+test plot-shared-label {series of one label share a colour and one legend entry} -body {
+    set text [iref::plot::svg {{a {0 1} {0 1}} {a {0 1} {1 0}} {b {0 1} {2 2}}}]
+    set colours [regexp -all -inline {<polyline fill="none" stroke="(#[0-9a-f]+)"} $text]
+    list [join [list [lindex $colours 1] [lindex $colours 3] [lindex $colours 5]]] \
+        [regexp -all {>a</text>} $text] [regexp -all {>b</text>} $text]
+} -result {{#1f77b4 #1f77b4 #d62728} 1 1}
 
 file delete -force $scratch
 cleanupTests
