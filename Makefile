@@ -49,6 +49,10 @@ startup: netlist
 		-title "OTA drive below the correct state, 30 mismatch samples at each point" \
 		-xlabel "branch current, uA" -ylabel "drive up, mV" || status=1; exit $$status
 
+# the pictures of the reference's guide (doc/iref.md)
+guide: netlist
+	tclsh iref/guide.tcl doc/pictures build/guide
+
 # the device tables of the sizing (iref/tables/), from ngspice runs
 tables:
 	tclsh iref/devices.tcl iref/tables
@@ -60,4 +64,4 @@ sizing: card
 clean:
 	rm -rf build
 
-.PHONY: all generate netlist test check report pictures bins clean card tables sizing startup
+.PHONY: all generate netlist test check report pictures bins clean card tables sizing startup guide

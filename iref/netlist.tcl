@@ -127,6 +127,34 @@ proc iref::netlist::schematic {sch out kind} {
     return $out
 }
 
+# A picture of one schematic as SVG on a light background, for the guide;
+# returns its path. An xschem that fails or writes no picture is an error.
+proc iref::netlist::picture {sch out} {
+    variable here
+    set sch [file normalize $sch]
+    if {![file readable $sch]} {
+        error "netlist: cannot read $sch"
+    }
+    set rc [rcfile]
+    set out [file normalize $out]
+    file mkdir [file dirname $out]
+    file delete -force $out
+    set home [file join [file dirname $out] .xschem_home]
+    file mkdir $home
+    set setup "set bespice_listen_port {}; set dark_colorscheme 0"
+    append setup "; [list append XSCHEM_LIBRARY_PATH :[file dirname $here]:$here]"
+    if {[catch {
+        exec env HOME=$home xschem -q -x -r --rcfile $rc --tcl $setup --svg --plotfile $out $sch < /dev/null 2>@1
+    } output]} {
+        error "netlist: xschem failed to draw $sch: $output"
+    }
+    file delete -force $home
+    if {![file exists $out] || [file size $out] == 0} {
+        error "netlist: xschem drew no picture of $sch ($out)"
+    }
+    return $out
+}
+
 # iref.sch as OUT/iref.spice, each benches/NAME.sch as OUT/benches/NAME.spice.
 # Every schematic is tried; the failures are returned with the paths written.
 proc iref::netlist::main {out} {

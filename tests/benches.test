@@ -25,7 +25,7 @@ proc slurp {path} {
 if {[catch {
     source [file join $root iref netlist.tcl]
     iref::netlist::schematic [file join $root iref iref.sch] [file join $scratch xschem iref.spice] subckt
-    foreach bench {op temp line comp loop start_fast start_slow} {
+    foreach bench {op temp line comp loop start_fast start_slow psrr mc} {
         iref::netlist::schematic [file join $root iref benches $bench.sch] \
             [file join $scratch xschem benches $bench.spice] deck
     }
@@ -527,6 +527,70 @@ test ramp-rails {an inner net beyond the rails at the window's end prints no fig
     set out [ramp_output start_fast rails]
     list [silent $out] [string match "an inner net lies * mV beyond the rails, no solution of the circuit" [reason $out start_fast]]
 } -result {1 1}
+
+# 8. The supply rejection and Monte Carlo benches.
+
+test psrr-deck-frame {the psrr deck drives the supply with 1 V of AC and runs from a supply ramp, as the op bench} -body {
+    set lines [split [deck_text psrr] \n]
+    list [llength [lsearch -all -exact $lines "Vsupply supply GND dc {vdd} ac 1 pwl(0 0 20u {vdd})"]] \
+        [llength [lsearch -all -exact $lines "tran 0.5u 200u 0 0.5u uic"]] [llength [lsearch -all -exact $lines "  ac dec 1 1k 1meg"]]
+} -result {1 1 1}
+
+# Branch 1 is 10 uA times v(n) / 0.9 V, n the tap of 10 kOhm over 10 kOhm
+# from the supply with 318.31 pF to VSS, a pole at 1 / (2 pi 5 kOhm
+# 318.31 pF) = 100 kHz. Its relative change per volt of supply is
+# 0.5 / 0.9 V = 0.5556 /V times 1 / sqrt(1 + (f / 100 kHz)^2): 0.99995 at
+# 1 kHz and 0.099504 at 1 MHz, so -20 log10 gives 5.1059 and 25.1487 dB.
+# Falling with the supply, 10 uA times (2 - v(n) / 0.9 V), it changes as
+# much the other way and reads the same.
+test psrr-standin-rising {a branch rising with the supply by 0.556 per volt, a pole at 100 kHz: 5.106 and 25.149 dB} -body {
+    set out [dc_output psrr psrr_rising]
+    list [within [figures $out db_1k 1] 5.1059 0.005] [within [figures $out db_1m 1] 25.1487 0.005]
+} -result {ok ok}
+
+test psrr-standin-falling {the same branch falling as the supply rises reads the same dB} -body {
+    set out [dc_output psrr psrr_falling]
+    list [within [figures $out db_1k 1] 5.1059 0.005] [within [figures $out db_1m 1] 25.1487 0.005]
+} -result {ok ok}
+
+# The good stand-in's branch 1 moves by 1 % per volt of supply at every
+# frequency: 40 dB.
+test psrr-standin-good {a branch moving 1 % per volt reads 40 dB at both frequencies} -body {
+    set out [dc_output psrr good]
+    list [within [figures $out db_1k 1] 40.0 0.005] [within [figures $out db_1m 1] 40.0 0.005]
+} -result {ok ok}
+
+# Branches of 10, 10.1, 9.9, 10.2, 9.8, 10, 10.05 and 9.95 uA: the mean is
+# 10 uA, the squares of the deviations add up to 0.105 uA^2, so sigma with
+# n - 1 is sqrt(0.105 / 7) = 0.122474 uA, over c4(8) = 0.9650 0.126917 uA,
+# 1.26917 % of the mean.
+test mc-standin {eight known branches read a sigma of 1.26917 % against a hand calculation} -body {
+    within [figures [dc_output mc mc_spread] sigma_pct 1] 1.26917 1e-4
+} -result ok
+
+test mc-standin-equal {eight equal branches read a sigma of 0} -body {
+    within [figures [dc_output mc good] sigma_pct 1] 0 1e-6
+} -result ok
+
+test mc-missing-branch {a sample with branch 8 open prints no sigma, and says why} -body {
+    set out [dc_output mc mc_missing]
+    list [silent $out] [string match "a branch carries * uA, under half the mean of * uA" [reason $out mc]]
+} -result {1 1}
+
+foreach bench {psrr mc} {
+    test guard-r1-10mv-$bench "$bench: 10 mV across R1 prints nothing" -body {
+        set out [dc_output $bench r1_10mv]
+        list [silent $out] [reason $out $bench]
+    } -result {1 {R1 carries 10 mV at a point, a wrong state}}
+
+    test guard-mean-6p5ua-$bench "$bench: a mean of 6.5 uA at 27 C prints nothing" -body {
+        silent [dc_output $bench mean_6p5ua]
+    } -result 1
+
+    test guard-rails-$bench "$bench: an inner net beyond the rails prints nothing" -body {
+        silent [dc_output $bench rails]
+    } -result 1
+}
 
 file delete -force $scratch
 cleanupTests

@@ -94,6 +94,11 @@ foreach net a b qe2 pb pc nb su x ts d1
   let outside_mv = (outside_mv + beyond_mv + abs(outside_mv - beyond_mv)) / 2
 end
 
+* the waveform, for the guide's plot
+set wr_singlescale
+set wr_vecnames
+wrdata start_fast.txt i(vout1) v(supply)
+
 * figures
 if outside_mv gt 0
   echo \\"start_fast: no figures, an inner net lies $&outside_mv mV beyond the rails, no solution of the circuit\\"

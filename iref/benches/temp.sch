@@ -129,6 +129,9 @@ else
     foreach branch 1 2 3 4 5 6 7 8
       let point_ua[$branch - 1] = 1e6 * mean(i(vout$branch))
     end
+    * the curve, for the guide's plot; no figure
+    let curve_ua = point_ua[0]
+    echo \\"temp: branch 1 at $t C carries $&curve_ua uA\\"
     setplot $results
     let point_count = point_count + 1
     let r1_least_mv = (r1_least_mv + \{$point\}.point_r1_mv - abs(r1_least_mv - \{$point\}.point_r1_mv)) / 2

@@ -68,3 +68,13 @@ t95 and end figures. The fast ramp reaches 1.8 V in 100 ns and crosses
 
 `startup_no_msu.patch` is a deliberate test bug for `tests/startup.test`: it
 takes the start-up device Msu out of a copy of the reference's netlist.
+
+## Supply rejection and Monte Carlo
+
+| Stand-in | Branches | The bench reads |
+|---|---|---|
+| `benches_standin_psrr_rising.spice` | branch 1 10 uA times v(n) / 0.9 V, n the tap of 10 kOhm over 10 kOhm from the supply with 318.31 pF to VSS (a pole at 100 kHz) | psrr: 0.556 per volt times the pole, 5.1059 dB at 1 kHz and 25.1487 dB at 1 MHz |
+| `benches_standin_psrr_falling.spice` | branch 1 10 uA times (2 - v(n) / 0.9 V), the same tap | psrr: the same, 5.1059 and 25.1487 dB |
+| `benches_standin_good.spice` | branch 1 moves 1 % per volt of supply | psrr: 40 dB at both |
+| `benches_standin_mc_spread.spice` | 10, 10.1, 9.9, 10.2, 9.8, 10, 10.05 and 9.95 uA | mc: sigma sqrt(0.105 / 7) / 0.9650 = 0.126917 uA, 1.26917 % of the 10 uA mean |
+| `benches_standin_mc_missing.spice` | branch 8 open, the others 10 uA | mc: no figure, a branch under half the mean |
