@@ -5,7 +5,7 @@ This table holds one row for each finding of every design review of the plan
 ("andbias: architecture", section 5). These are the plan's own review, the
 review of the first change and the review of release 2's work orders, all in
 "andbias: design review of the plan", the second review of the plan, and the
-cases of issues 6, 13, 14, 15, 16 and 17. Each row gives the failing case, its
+cases of issues 6, 13, 14, 15, 16, 17 and 18. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 A row says a finding is covered only where that test or run is part of
@@ -1032,4 +1032,46 @@ What the start-up benches and the start-up study found. Figures are from
      - The sweep runs downward from 16.6 uA, and a net beyond the rails in
        any row fails the run.
      - ``tests/startup.test``, ``sweep-rails``.
+
+
+Issue 18
+--------
+
+What the supply rejection and Monte Carlo benches and the guide's plots
+found, in ``signoff run signoff/iref.toml`` and ``make guide`` at the commit
+named in "The 10 uA bias reference".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - I18.1
+     - The supply rejection misses both stretch rows at every corner: 25.79
+       to 27.80 dB at 1 kHz against 50 dB and -16.33 to -14.92 dB at 1 MHz
+       against 30 dB. The loop capacitor from XC to VDD carries the supply
+       to Mdrv's gate (review X6).
+     - medium
+     - None in this issue; the capacitor moves to VSS in issue 23, which
+       measures the rows before and after.
+     - ``signoff run signoff/iref.toml`` prints the stretch rows; the
+       ``stretch:iref:psrr_1k`` and ``stretch:iref:psrr_1m`` rows of
+       ``signoff/pending``.
+   * - I18.2
+     - On the fast supply ramp branch 1 carries about 400 uA for 13 us at
+       sf, -40 C, 1.62 V before it settles at 11.5 uA, and about 500 uA
+       for under 2 us at tt, 27 C, 1.8 V: the loop capacitor pulls X up with
+       the supply, Mdrv pulls PB to ground and every branch, the client's
+       eight bias nodes among them, carries forty times its current. The
+       ramp rows judge only the end of the window and t95, so none of them
+       sees it.
+     - medium
+     - None in this issue. The capacitor's move to VSS and the start-up of
+       issue 23 change the surge, and issue 23 asks for the largest current
+       the start-up can force at each corner.
+     - Not yet. The guide's waveform (``make guide``) shows it.
 
