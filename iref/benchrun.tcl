@@ -77,3 +77,74 @@ proc iref::benchrun::figures {text name} {
 proc iref::benchrun::run {deck netlist corner temp_c vdd_v dir name args} {
     return [iref::kit::run [assemble $deck $netlist $corner $temp_c $vdd_v {*}$args] $dir $name $iref::kit::signoff_init]
 }
+
+# Runs jobs on workers in parallel. Each worker is SCRIPT started with
+# -worker, its index, the extra arguments and its share of the jobs, and
+# prints a line {job ok result} or {job error message} for each job. The
+# pipes are read as lines arrive, so that no worker waits on a full pipe.
+# Returns {job result ...} in the jobs' order; a job that failed or did
+# not come back, or a worker that failed, is an error naming it.
+proc iref::benchrun::fan_out {script jobs workers args} {
+    variable fan
+    set shares [lrepeat $workers {}]
+    set i 0
+    foreach job $jobs {
+        lset shares [expr {$i % $workers}] end+1 $job
+        incr i
+    }
+    array unset fan
+    set fan(open) 0
+    set fan(failures) {}
+    set w 0
+    foreach share $shares {
+        if {[llength $share]} {
+            set pipe [open [list | [info nameofexecutable] $script -worker $w {*}$args $share] r]
+            fconfigure $pipe -blocking 0 -buffering line
+            fileevent $pipe readable [list iref::benchrun::fan_read $pipe]
+            incr fan(open)
+        }
+        incr w
+    }
+    while {$fan(open) > 0} { vwait iref::benchrun::fan(open) }
+
+    if {[llength $fan(failures)]} { error [join $fan(failures) \n] }
+    set results {}
+    foreach job $jobs {
+        if {![info exists fan(result,$job)]} { error "benchrun: job [join $job {, }] did not come back" }
+        lappend results $job $fan(result,$job)
+    }
+    return $results
+}
+
+proc iref::benchrun::fan_read {pipe} {
+    variable fan
+    while {[gets $pipe line] >= 0} {
+        if {[catch {lassign $line job status result}] || $status ni {ok error}} {
+            lappend fan(failures) "benchrun: a worker printed '[string range $line 0 80]'"
+            continue
+        }
+        if {$status eq "error"} {
+            lappend fan(failures) "[join $job {, }]: $result"
+        } else {
+            set fan(result,$job) $result
+        }
+    }
+    if {[eof $pipe]} {
+        fconfigure $pipe -blocking 1
+        if {[catch {close $pipe} message]} { lappend fan(failures) "benchrun: a worker failed: $message" }
+        incr fan(open) -1
+    }
+}
+
+# A worker's loop over its share: runs the command with each job appended
+# and prints the job's line for fan_out.
+proc iref::benchrun::worker {share command} {
+    foreach job $share {
+        if {[catch {{*}$command $job} result]} {
+            puts [list $job error $result]
+        } else {
+            puts [list $job ok $result]
+        }
+        flush stdout
+    }
+}

@@ -4,6 +4,7 @@ lappend auto_path [file dirname [file normalize [info script]]]
 package require iref::benchrun
 
 namespace eval iref::loopcheck {
+    variable script [file normalize [info script]]
     variable corners {tt ff ss fs sf}
     variable supplies_v {1.62 1.98}
     variable temps_c {-40 27 125}
@@ -27,7 +28,7 @@ proc iref::loopcheck::points {} {
 
 # One point's phase margin and unity gain: {pm_deg ugf_hz}. A run that
 # prints other than one of each is an error.
-proc iref::loopcheck::measure {deck netlist point work} {
+proc iref::loopcheck::measure {deck netlist work point} {
     lassign $point corner t vdd
     set text [iref::benchrun::run $deck $netlist $corner $t $vdd $work loop_${corner}_${t}_$vdd]
     set pm [iref::benchrun::figures $text pm_deg]
@@ -48,50 +49,13 @@ proc iref::loopcheck::least {results} {
     return $least
 }
 
-# A worker: the points of its share, a line each, "POINT PM UGF" or "POINT error TEXT".
-proc iref::loopcheck::worker {deck_path netlist work share} {
-    set f [open $deck_path]
-    set deck [read $f]
-    close $f
-    foreach point $share {
-        if {[catch {measure $deck $netlist $point $work} figures]} {
-            puts [list $point error $figures]
-        } else {
-            puts [list $point {*}$figures]
-        }
-    }
-}
-
 proc iref::loopcheck::main {argv} {
     variable workers
+    variable script
     lassign [iref::benchrun::inputs $argv loop loopcheck] deck_path netlist work
 
-    # shares run in parallel, one run folder each
-    set points [points]
-    set shares [lrepeat $workers {}]
-    set i 0
-    foreach point $points {
-        lset shares [expr {$i % $workers}] end+1 $point
-        incr i
-    }
-    set pipes {}
-    set w 0
-    foreach share $shares {
-        lappend pipes [open [list | [info nameofexecutable] [info script] -worker $deck_path $netlist [file join $work worker$w] $share] r]
-        incr w
-    }
-    set results {}
-    foreach pipe $pipes {
-        while {[gets $pipe line] >= 0} {
-            lassign $line point a b
-            if {$a eq "error"} { close $pipe; error $b }
-            lappend results $point [list $a $b]
-        }
-        close $pipe
-    }
-    if {[llength $results] != 2 * [llength $points]} {
-        error "loopcheck: [expr {[llength $results] / 2}] of [llength $points] points came back"
-    }
+    # points on the workers, one run folder each
+    set results [iref::benchrun::fan_out $script [points] $workers $deck_path $netlist $work]
     puts "| corner | T C | vdd V | phase margin deg | unity gain kHz |"
     puts "|---|---|---|---|---|"
     foreach {point figures} $results {
@@ -114,8 +78,11 @@ proc iref::loopcheck::judge {results} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[lindex $::argv 0] eq "-worker"} {
-        lassign $::argv - deck netlist work share
-        iref::loopcheck::worker $deck $netlist $work $share
+        lassign $::argv - index deck_path netlist work share
+        set f [open $deck_path]
+        set deck [read $f]
+        close $f
+        iref::benchrun::worker $share [list iref::loopcheck::measure $deck $netlist [file join $work worker$index]]
         exit 0
     }
     if {[catch {iref::loopcheck::main $::argv} code]} {

@@ -21,6 +21,7 @@ namespace eval iref::study {
     variable samples 30
     variable first_seed 1701
     variable workers 2
+    variable script [file normalize [info script]]
     variable columns {force_a branch_a a_v b_v qe2_v pb_v supply_v msu_a mpb_a drive_a probed_a}
 }
 
@@ -288,7 +289,7 @@ proc iref::study::least_points {results n} {
 
 # One run: {view point seed} with seed "nominal" or a number (mismatch on),
 # in its own folder under work. Returns {figures rows}.
-proc iref::study::run {netlist card job work} {
+proc iref::study::run {netlist card work job} {
     lassign $job view point seed
     lassign $point corner t vdd
     set options [list resistors [expr {$view eq "card" ? $card : ""}] \
@@ -301,60 +302,17 @@ proc iref::study::run {netlist card job work} {
     return [list [analyse $rows] $rows]
 }
 
-# A worker: the runs of its share, a line each, "JOB FIGURES ROWS" or "JOB error TEXT".
-proc iref::study::worker {netlist_path card work share} {
-    set f [open $netlist_path]
-    set netlist [read $f]
-    close $f
-    foreach job $share {
-        if {[catch {run $netlist $card $job $work} result]} {
-            puts [list $job error $result]
-        } else {
-            puts [list $job {*}$result]
-        }
-        flush stdout
-    }
-}
-
 # Runs the jobs on the workers, one run folder each; returns {job figures
 # ...} in the jobs' order and keeps each run's rows in the array curves.
 proc iref::study::run_all {jobs netlist_path card work curves_name} {
     variable workers
+    variable script
     upvar $curves_name curves
-    set shares [lrepeat $workers {}]
-    set i 0
-    foreach job $jobs {
-        lset shares [expr {$i % $workers}] end+1 $job
-        incr i
-    }
-    set pipes {}
-    set w 0
-    foreach share $shares {
-        if {[llength $share]} {
-            lappend pipes [open [list | [info nameofexecutable] [info script] -worker $netlist_path $card \
-                [file join $work worker$w] $share] r]
-        }
-        incr w
-    }
-    set found {}
-    set failures {}
-    foreach pipe $pipes {
-        while {[gets $pipe line] >= 0} {
-            lassign $line job figures rows
-            if {$figures eq "error"} {
-                lappend failures "[join $job {, }]: $rows"
-                continue
-            }
-            dict set found $job $figures
-            set curves($job) $rows
-        }
-        if {[catch {close $pipe} message]} { lappend failures "a worker failed: $message" }
-    }
-    if {[llength $failures]} { error [join $failures \n] }
     set results {}
-    foreach job $jobs {
-        if {![dict exists $found $job]} { error "study: run [join $job {, }] did not come back" }
-        lappend results $job [dict get $found $job]
+    foreach {job result} [iref::benchrun::fan_out $script $jobs $workers $netlist_path $card $work] {
+        lassign $result figures rows
+        set curves($job) $rows
+        lappend results $job $figures
     }
     return $results
 }
@@ -488,8 +446,11 @@ proc iref::study::main {argv} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[lindex $::argv 0] eq "-worker"} {
-        lassign $::argv - netlist card work share
-        iref::study::worker $netlist $card $work $share
+        lassign $::argv - index netlist_path card work share
+        set f [open $netlist_path]
+        set netlist [read $f]
+        close $f
+        iref::benchrun::worker $share [list iref::study::run $netlist $card [file join $work worker$index]]
         exit 0
     }
     if {[catch {iref::study::main $::argv} code]} {

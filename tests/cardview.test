@@ -89,17 +89,17 @@ test cardview-drawn "the drawn reference's drift in the card view is under 4 % a
 } -output {*} -match glob -result 0
 
 test worst-just-past "the check fails a drift just past 4 % and passes one just under it" -body {
-    rename iref::cardview::measure saved_measure
+    rename iref::cardview::measure_all saved_measure_all
     set result {}
     foreach value {4.001 3.999} {
-        proc iref::cardview::measure {args} [list return [list [list tt 1.8 [list 1 $value 2 2 2 2 2 2]]]]
+        proc iref::cardview::measure_all {args} [list return [list [list tt 1.8 [list 1 $value 2 2 2 2 2 2]]]]
         set f [open [file join $scratch temp.spice] w]
         puts $f "temp bench"
         close $f
         lappend result [iref::cardview::main [list [file join $scratch temp.spice] $netlist [file join $scratch work]]]
     }
-    rename iref::cardview::measure {}
-    rename saved_measure iref::cardview::measure
+    rename iref::cardview::measure_all {}
+    rename saved_measure_all iref::cardview::measure_all
     set result
 } -output {*} -match glob -result {1 0}
 

@@ -35,7 +35,7 @@ test measure-nothing "a run that prints no phase margin fails by name" -body {
     set f [open $netlist w]
     puts $f ".subckt iref VDD VSS IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 IOUT8\n.ends iref"
     close $f
-    iref::loopcheck::measure "loop bench\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho no figures\n.endc\n.end\n" $netlist {tt 27 1.8} [file join $scratch runs]
+    iref::loopcheck::measure "loop bench\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho no figures\n.endc\n.end\n" $netlist [file join $scratch runs] {tt 27 1.8}
 } -returnCodes error -result {loopcheck: tt, 27 C, 1.8 V printed 0 pm_deg and 0 ugf_hz values, expected 1 each}
 
 # The drawn reference at every point of the phase_margin row.

@@ -189,7 +189,7 @@ set study_dir [file join $scratch study]
 set study_figures ""
 set study_rows ""
 if {[catch {
-    lassign [iref::study::run [slurp $netlist] "" {kit {tt 27 1.62} nominal} $study_dir] study_figures study_rows
+    lassign [iref::study::run [slurp $netlist] "" $study_dir {kit {tt 27 1.62} nominal}] study_figures study_rows
 } message]} {
     puts "startup.test: the study's run at tt, 27 C, 1.62 V failed: $message"
 }
