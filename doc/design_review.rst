@@ -545,6 +545,48 @@ Two cases, read from the plan and not simulated. S1 and S2 are its cases 1 and
        sweep. The reference's arrays come with ``release3:layout``.
 
 
+Review of release 3's work orders
+---------------------------------
+
+The findings of "andbias: design review of the plan", section "Review of
+release 3's work orders", that the schematic's benches reach. X2 to X5 belong
+to the layout and come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - The open start-up gate passes every start-up row: the loop capacitor
+       from X to VDD starts the core on a ramp without Msu. Only a restart
+       from a held zero state separates them.
+     - high
+     - The restart bench (``iref/benches/restart.sch``) and the four locked
+       restart rows; a start-up that meets them with the capacitor at VSS
+       is issue 23's.
+     - Partly. The restart bench runs in ``signoff run
+       signoff/iref.toml`` and misses its rows as the review found: after
+       200 us the core still sits at 2.0 to 3.3 uA at ss, sf and tt at
+       1.62 V, and 28 of the 50 cold mismatch samples stay under 7 uA; the
+       rows stand in ``signoff/pending`` with these figures.
+       ``tests/startup.test`` holds the core without Msu as the listed miss
+       ``no-startup-device-fast``; its stand-in tests are in
+       ``tests/benches.test``.
+   * - X6
+     - The loop capacitor carried the supply to Mdrv's gate: 26.7 dB at
+       1 kHz and -15.6 dB at 1 MHz at tt, 27 C.
+     - high
+     - The capacitor returns to VSS in issue 23.
+     - Partly. The psrr bench reads 26.72 dB and -15.61 dB at tt, 25.79 dB
+       at the worst (ss) and -16.33 dB (ff), as the review found (row
+       I18.1).
+
+
 Issue 6
 -------
 

@@ -25,7 +25,7 @@ proc slurp {path} {
 if {[catch {
     source [file join $root iref netlist.tcl]
     iref::netlist::schematic [file join $root iref iref.sch] [file join $scratch xschem iref.spice] subckt
-    foreach bench {op temp line comp loop start_fast start_slow psrr mc} {
+    foreach bench {op temp line comp loop start_fast start_slow restart psrr mc} {
         iref::netlist::schematic [file join $root iref benches $bench.sch] \
             [file join $scratch xschem benches $bench.spice] deck
     }
@@ -528,7 +528,39 @@ test ramp-rails {an inner net beyond the rails at the window's end prints no fig
     list [silent $out] [string match "an inner net lies * mV beyond the rails, no solution of the circuit" [reason $out start_fast]]
 } -result {1 1}
 
-# 8. The supply rejection and Monte Carlo benches.
+# 8. The restart bench: the supply at VDD from the start, PB and PC at VDD,
+# every other node at 0 V, and t95 counted from 0.
+
+test restart-deck-frame {the supply held at VDD, the seeded nets by their schematic names, a 200 us window from 0} -body {
+    set lines [split [deck_text restart] \n]
+    set row {}
+    foreach line [list "Vsupply supply GND dc {vdd}" ".ic v(supply)={vdd} v(xiref.pb)={vdd} v(xiref.pc)={vdd}" \
+            ".ic v(out1)=0.8 v(out2)=0.8 v(out3)=0.8 v(out4)=0.8 v(out5)=0.8 v(out6)=0.8 v(out7)=0.8 v(out8)=0.8" \
+            ".option reltol=1e-4" "tran 0.5u 200u 0 0.5u uic" "let from_s = 0"] {
+        lappend row [llength [lsearch -all -exact $lines $line]]
+    }
+    set row
+} -result {1 1 1 1 1 1}
+
+# The RC stand-in's node n starts at 0 V with the supply already at 1.8 V:
+# v(n) = V (1 - exp(-t / tau)), 0.9999546 V at the window's end, 200 us or
+# 10 tau. 95 % of that is crossed at t = -tau ln(1 - 0.95 x 0.9999546) =
+# 59.897 us.
+test restart-rc {an RC of 20 us from 0 V reaches 95 % of its end at 59.897 us} -body {
+    set out [ramp_output restart rc]
+    list [within [figures $out t95_us 1] 59.897 0.05] [within [figures $out end_ua 1] 9.9995 1e-3]
+} -result {ok ok}
+
+test restart-dip {the restart too counts the last upward crossing, 58 us from the start} -body {
+    within [figures [ramp_output restart dip] t95_us 1] 58.0 0.01
+} -result ok
+
+test restart-stuck {a core stuck at zero reads t95 0 and -23 pA at the end, under the 7 uA floor} -body {
+    set out [ramp_output restart stuck]
+    list [within [figures $out t95_us 1] 0 1e-9] [within [figures $out end_ua 1] -2.3e-5 1e-6]
+} -result {ok ok}
+
+# 9. The supply rejection and Monte Carlo benches.
 
 test psrr-deck-frame {the psrr deck drives the supply with 1 V of AC and runs from a supply ramp, as the op bench} -body {
     set lines [split [deck_text psrr] \n]

@@ -91,7 +91,8 @@ while the capacitor starts the core by itself.
 ## The specification on the schematic
 
 Figures of `signoff run signoff/iref.toml` on the schematic at commit
-3ea4d9c, kit view. The card view's figures come from our own checks on the
+3ea4d9c, kit view; the restart rows from `signoff sim signoff/iref.toml
+restart` on the restart bench of the commit after this guide's first one. The card view's figures come from our own checks on the
 same files: `iref/cardview.tcl` for drift, `iref/cardstart.tcl` for the
 settled start-up rows, and the start-up study's correct states ("Start-up of
 the reference") for the absolute current.
@@ -108,8 +109,10 @@ the reference") for the absolute current.
 | startup_fast_settled | 7 uA or more | 6.685 uA | ss, 125 C, 1.62 V | 8.779 uA |
 | startup_slow | 20 us or less | 0 | every point | |
 | startup_slow_settled | 7 uA or more | 6.685 uA | ss, 125 C, 1.62 V | 8.779 uA |
-| restart, restart_settled | 20 us, 7 uA | not measured | | |
-| restart_mismatch and its settled row | 20 us, 7 uA | not measured | | |
+| restart | 20 us or less | 199.8 us | ss, 27 C, 1.98 V | |
+| restart_settled | 7 uA or more | 1.990 uA | ss, -40 C, 1.62 V | |
+| restart_mismatch | 20 us or less, every sample | 199.8 us | sf, -40 C, 1.62 V | |
+| restart_mismatch_settled | 7 uA or more, every sample | 1.966 uA | ss, -40 C, 1.62 V | |
 | phase_margin (the project's) | 45 degrees or more | 60.97 degrees | ss, -40 C, 1.62 V | |
 | start-up with mismatch (the project's) | 20 us, 7 uA | 15.98 us, 9.841 uA | sf and ss, -40 C, 1.62 V | |
 | abs_current (stretch) | 8.5 to 11.5 uA | 6.685 to 13.534 uA | ss, 125 C and ff, -40 C | 8.52 to 11.79 uA |
@@ -135,6 +138,8 @@ the schematic these stand:
   8.779 uA. A 'tool:' row stands in the way of a release until it is out of
   reach by three recorded attempts or the kit's model applies the card's
   coefficient.
-- the restart rows and their bench, with the loop capacitor's move to VSS
-  and a start-up that holds on until the core is in its correct state.
+- the restart rows, which the schematic misses: from a held zero state
+  the core still sits at 2.0 to 3.3 uA after 200 us at ss, sf and tt at
+  1.62 V. They wait for the loop capacitor's move to VSS and a start-up
+  that holds on until the core is in its correct state.
 - every row's layout item: the layout is release 3.

@@ -165,5 +165,8 @@ drive is a few millivolts against a mismatch of the same size. The start-up
 must stay on until the core is in its correct state, which the voltage
 across R1 shows (about 1 mV stuck, 42 mV or more correct), and the loop
 capacitor must return to VSS so that the ramps test the start-up device at
-all. Both are issue 23's, with the restart rows of the specification that
-start from a held zero state.
+all. Both are issue 23's. The restart bench (`iref/benches/restart.sch`), the
+supply at VDD from the start with PB and PC at VDD and every other node at
+0 V, shows what the ramps hide: after 200 us the core still sits at 2.0 to
+3.3 uA at ss, sf and tt at 1.62 V, and 28 of 50 mismatch samples at -40 C,
+1.62 V stay under 7 uA (`signoff sim signoff/iref.toml restart`).
