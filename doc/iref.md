@@ -92,7 +92,7 @@ while the capacitor starts the core by itself.
 
 Figures of `signoff run signoff/iref.toml` on the schematic at commit
 3ea4d9c, kit view; the restart rows from `signoff sim signoff/iref.toml
-restart` on the restart bench of the commit after this guide's first one. The card view's figures come from our own checks on the
+restart` at commit ca6ac0e. The card view's figures come from our own checks on the
 same files: `iref/cardview.tcl` for drift, `iref/cardstart.tcl` for the
 settled start-up rows, and the start-up study's correct states ("Start-up of
 the reference") for the absolute current.

@@ -169,4 +169,5 @@ all. Both are issue 23's. The restart bench (`iref/benches/restart.sch`), the
 supply at VDD from the start with PB and PC at VDD and every other node at
 0 V, shows what the ramps hide: after 200 us the core still sits at 2.0 to
 3.3 uA at ss, sf and tt at 1.62 V, and 28 of 50 mismatch samples at -40 C,
-1.62 V stay under 7 uA (`signoff sim signoff/iref.toml restart`).
+1.62 V stay under 7 uA (`signoff sim signoff/iref.toml restart` at commit
+ca6ac0e).
