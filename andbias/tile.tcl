@@ -15,7 +15,12 @@ namespace eval andbias::tile {
     }
     # Primitives a tile may hold: each has a device type and the body port B.
     variable kinds {mirror diffpair}
-    variable max_members 400
+    # Every member stands on the tile's one p-substrate, through which
+    # Magic's resistance extraction joins the rings of all members into one
+    # mesh. The nfet tile of the size grid's 121 mirrors held 103,917
+    # resistors on B, and the mirror deck's operating point took 100 to 120 s
+    # a corner with the grid in three such tiles, about 10 s in 33 of 11.
+    variable max_members 16
     variable max_columns 100
 }
 
@@ -28,8 +33,11 @@ proc andbias::tile::check {p} {
     variable max_members
     variable max_columns
     set members [dict get $p members]
-    if {[catch {llength $members} count] || $count < 1 || $count > $max_members} {
+    if {[catch {llength $members} count] || $count < 1} {
         error "members: expected 1 to $max_members members {prefix kind parameters}, got '[string range $members 0 80]'"
+    }
+    if {$count > $max_members} {
+        error "members: expected 1 to $max_members members {prefix kind parameters}, got $count"
     }
     set prefixes {}
     foreach member $members {

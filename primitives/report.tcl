@@ -193,18 +193,32 @@ proc report::check_arrays {tsv_text} {
     return $counts
 }
 
-# One row per tile of the size grid (cells named grid_TYPE, whose members'
-# figures are named grid_TYPE_w..._l...): {type {tile NAME members N drc S
-# lvs S pex S layout {passed N arrays N} worst {corner {value member}}}}.
+# One row per device type of the size grid, whose tiles are cells named
+# grid_TYPE_lL and whose members' figures are named grid_TYPE_lL_wW: {type
+# {tiles {NAME ..} members N drc S lvs S pex S layout {passed N arrays N}
+# worst {corner {value member}}}}. A check's status is its tiles' one status,
+# or the count of each, "10 pass, 1 fail".
 proc report::grid_summary {cells checks figures {arrays {}}} {
     set summary {}
     foreach cell $cells {
-        if {![regexp {^grid_([a-z]+)$} $cell -> type]} continue
+        if {![regexp {^grid_([a-z]+)_l[0-9p]+$} $cell -> type]} continue
         set members [lsort [lsearch -all -inline -regexp [dict keys $figures] "^${cell}_w"]]
         if {[llength $members] == 0} { error "report: grid tile $cell has no mirror figure" }
-        set row [dict create tile $cell members [llength $members] worst {}]
-        foreach check {drc lvs pex} { dict set row $check [item_status $checks $check $cell] }
-        dict set row layout [expr {[dict exists $arrays $cell] ? [dict get $arrays $cell] : {passed 0 arrays 0}}]
+        if {![dict exists $summary $type]} {
+            dict set summary $type [dict create tiles {} members 0 statuses {drc {} lvs {} pex {}} \
+                layout {passed 0 arrays 0} worst {}]
+        }
+        set row [dict get $summary $type]
+        dict lappend row tiles $cell
+        dict incr row members [llength $members]
+        foreach check {drc lvs pex} {
+            dict set row statuses $check [concat [dict get $row statuses $check] [list [item_status $checks $check $cell]]]
+        }
+        if {[dict exists $arrays $cell]} {
+            foreach key {passed arrays} {
+                dict set row layout $key [expr {[dict get $row layout $key] + [dict get $arrays $cell $key]}]
+            }
+        }
         foreach member $members {
             dict for {corner value} [cell_worst [dict get $figures $member]] {
                 set old [dict get $row worst]
@@ -215,7 +229,20 @@ proc report::grid_summary {cells checks figures {arrays {}}} {
         }
         dict set summary $type $row
     }
+    dict for {type row} $summary {
+        foreach check {drc lvs pex} { dict set row $check [joined_status [dict get $row statuses $check]] }
+        dict set summary $type [dict remove $row statuses]
+    }
     return $summary
+}
+
+# The status of several items: their one status, or the count of each in
+# the order they first appear.
+proc report::joined_status {statuses} {
+    set counts {}
+    foreach status $statuses { dict incr counts $status }
+    if {[dict size $counts] == 1} { return [lindex $statuses 0] }
+    return [join [lmap {status count} $counts { string cat "$count $status" }] ", "]
 }
 
 # The table of sign-off times before and after a change, from the TSV that
@@ -342,8 +369,8 @@ proc report::main {argv} {
         set grid [grid_summary $cells $checks [dict get $figures mirror] [check_arrays $check_text]]
         if {[dict size $grid]} {
             append out "\nThe size grid: 1:1 mirrors on one row, every L from 0.35 to 0.40 um by every W from 0.42 to 0.47 um in 5 nm steps, "
-            append out "each mirror with its own ring and ports, in one tile per device type.\n\n"
-            append out "| device | tile | mirrors | drc | lvs | pex | layout check, arrays passed | worst ratio_err_pct [join $corners { | }] |\n"
+            append out "each mirror with its own ring and ports, in a tile per device type and L.\n\n"
+            append out "| device | tiles | mirrors | drc | lvs | pex | layout check, arrays passed | worst ratio_err_pct [join $corners { | }] |\n"
             append out "|---|---|---|---|---|---|---|[string repeat ---| [llength $corners]]\n"
             dict for {type row} $grid {
                 set worst [lmap corner $corners {
@@ -351,7 +378,9 @@ proc report::main {argv} {
                     format "%+.3f (%s)" $value $cell
                 }]
                 set layout "[dict get $row layout passed] of [dict get $row layout arrays]"
-                append out "| $type | [dict get $row tile] | [dict get $row members] | [dict get $row drc] | [dict get $row lvs] | [dict get $row pex] | $layout | [join $worst { | }] |\n"
+                set tiles [dict get $row tiles]
+                set tile_text [expr {[llength $tiles] == 1 ? [lindex $tiles 0] : "[llength $tiles], [lindex $tiles 0] to [lindex $tiles end]"}]
+                append out "| $type | $tile_text | [dict get $row members] | [dict get $row drc] | [dict get $row lvs] | [dict get $row pex] | $layout | [join $worst { | }] |\n"
             }
         }
     }

@@ -117,7 +117,8 @@ namespace eval sweep {
     }
     # Size grid: every L and W of these ranges in 5 nm steps, for each
     # device type, as a 1:1 mirror on one row. The mirrors of one device type
-    # are one tile, a cell that sign-off judges at one tool start per check.
+    # and L are one tile, a cell that sign-off judges at one tool start per
+    # check; andbias::tile says why a tile holds no more.
     variable grid_l_um {0.35 0.40}
     variable grid_w_um {0.42 0.47}
     variable grid_step_um 0.005
@@ -203,27 +204,34 @@ proc sweep::grid_sizes {} {
     return $entries
 }
 
-# The entries of the size grid: one tile of 1:1 mirrors per device type,
-# a row of the tile for each L. A member's cell is the tile's name and its
-# prefix, grid_n_w0p42_l0p35.
+# The entries of the size grid: a tile of 1:1 mirrors for each device type
+# and L, grid_n_l0p35, its widths on one row. A member's cell is the tile's
+# name and its prefix, grid_n_l0p35_w0p42.
 proc sweep::grid_entries {} {
     variable grid_devices
-    variable grid_w_um
-    variable grid_step_um
-    lassign $grid_w_um w_first w_last
-    set columns [expr {round(($w_last - $w_first) / $grid_step_um) + 1}]
     set entries {}
     foreach {short device} $grid_devices {
-        set members {}
+        set tiles {}
         foreach size [grid_sizes] {
             lassign $size size_device w l
             if {$size_device ne $device} continue
-            lappend members [list w[size_name $w]_l[size_name $l] mirror \
+            dict lappend tiles grid_${short}_l[size_name $l] [list w[size_name $w] mirror \
                 [dict create device $device w_um $w l_um $l ratio {1 1} rows 1]]
         }
-        lappend entries grid_$short tile [dict create members $members columns $columns]
+        dict for {tile members} $tiles {
+            lappend entries $tile tile [dict create members $members columns [llength $members]]
+        }
     }
     return $entries
+}
+
+# The names of the size grid's tiles of one device type, by its short name
+# (n, p or lvt).
+proc sweep::grid_tiles {short} {
+    lmap {name kind params} [grid_entries] {
+        if {![string match grid_${short}_l* $name]} continue
+        set name
+    }
 }
 
 namespace eval sweep {

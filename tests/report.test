@@ -104,25 +104,35 @@ test report-bench-no-row "a bench with no row in the limits is refused" -body {
 } -returnCodes error -match glob -result "*bench pnparray has no row*"
 
 set grid_mirror [dict create \
-    grid_n_w0p42_l0p35  {d2 {tt 0.10 ss -0.30 ff 0.05}} \
-    grid_n_w0p425_l0p35 {d2 {tt -0.20 ss 0.10 ff 0.01}} \
-    grid_p_w0p42_l0p35  {d2 {tt 0.01 ss 0.02 ff -0.03}}]
-set grid_checks {drc {items {{name grid_n status pass} {name grid_p/npc.2 status fail}}}
-                 lvs {items {{name grid_n status pass} {name grid_p status pass}}}}
-set grid_arrays {grid_n {passed 2 arrays 2} grid_p {passed 0 arrays 1}}
+    grid_n_l0p35_w0p42  {d2 {tt 0.10 ss -0.30 ff 0.05}} \
+    grid_n_l0p35_w0p425 {d2 {tt -0.20 ss 0.10 ff 0.01}} \
+    grid_n_l0p355_w0p42 {d2 {tt 0.15 ss 0.05 ff -0.08}} \
+    grid_p_l0p35_w0p42  {d2 {tt 0.01 ss 0.02 ff -0.03}}]
+set grid_checks {drc {items {{name grid_n_l0p35 status pass} {name grid_n_l0p355 status pass} {name grid_p_l0p35/npc.2 status fail}}}
+                 lvs {items {{name grid_n_l0p35 status pass} {name grid_n_l0p355 status fail} {name grid_p_l0p35 status pass}}}}
+set grid_arrays {grid_n_l0p35 {passed 2 arrays 2} grid_n_l0p355 {passed 1 arrays 1} grid_p_l0p35 {passed 0 arrays 1}}
 
-test report-grid-worst "the size grid's worst member per corner, in both orders of the cells" -body {
-    set cells {grid_n grid_p mirror_n_1_1}
+test report-grid-worst "the size grid's worst member per corner over a type's tiles, in both orders of the cells" -body {
+    set cells {grid_n_l0p35 grid_n_l0p355 grid_p_l0p35 mirror_n_1_1}
     set forward [report::grid_summary $cells $grid_checks $grid_mirror $grid_arrays]
     set backward [report::grid_summary [lreverse $cells] $grid_checks $grid_mirror $grid_arrays]
     list [dict get $forward n worst] [expr {[dict get $forward n worst] eq [dict get $backward n worst]}] \
-        [dict get $forward n members] [dict get $forward n drc] [dict get $forward n lvs] [dict get $forward n pex] \
-        [dict get $forward n layout] [dict get $forward p members] [dict get $forward p drc]
-} -result {{tt {-0.20 grid_n_w0p425_l0p35} ss {-0.30 grid_n_w0p42_l0p35} ff {0.05 grid_n_w0p42_l0p35}} 1 2 pass pass {not run} {passed 2 arrays 2} 1 {not run}}
+        [dict get $forward n tiles] [dict get $forward n members] [dict get $forward n layout]
+} -result {{tt {-0.20 grid_n_l0p35_w0p425} ss {-0.30 grid_n_l0p35_w0p42} ff {-0.08 grid_n_l0p355_w0p42}} 1 {grid_n_l0p35 grid_n_l0p355} 3 {passed 3 arrays 3}}
+
+test report-grid-status "a check's status over a type's tiles: the one status, or the count of each" -body {
+    set summary [report::grid_summary {grid_n_l0p35 grid_n_l0p355 grid_p_l0p35} $grid_checks $grid_mirror $grid_arrays]
+    list [dict get $summary n drc] [dict get $summary n lvs] [dict get $summary n pex] \
+        [dict get $summary p members] [dict get $summary p drc] [dict get $summary p layout]
+} -result {pass {1 pass, 1 fail} {not run} 1 {not run} {passed 0 arrays 1}}
+
+test report-grid-other-names "cells not named as a grid tile (grid_n, grid_n_l0p35x) are no tiles" -body {
+    report::grid_summary {grid_n grid_n_l0p35x mirror_n_1_1} $grid_checks $grid_mirror $grid_arrays
+} -result {}
 
 test report-grid-missing "a grid tile without a mirror figure is refused" -body {
-    report::grid_summary {grid_lvt} $grid_checks $grid_mirror $grid_arrays
-} -returnCodes error -match glob -result "*grid tile grid_lvt has no mirror figure*"
+    report::grid_summary {grid_lvt_l0p35} $grid_checks $grid_mirror $grid_arrays
+} -returnCodes error -match glob -result "*grid tile grid_lvt_l0p35 has no mirror figure*"
 
 test report-check-arrays "arrays passed per cell, a failing line counted in either order" -body {
     set forward [report::check_arrays "cell\tpassed\tline\na\t1\tx\nb\t0\ty\nb\t1\tz\n"]

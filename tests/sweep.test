@@ -103,12 +103,18 @@ test check-empty-name "an empty cell name is refused" -body {
     sweep::check_entries [with_entry {} mirror $good_mirror]
 } -returnCodes error -result {sweep: cell name '' is not a lower-case identifier}
 
-test grid-one-tile-per-device "the size grid is one tile per device type, a member per size, named by its size" -body {
-    lmap {name kind params} [sweep::grid_entries] {
+test grid-tile-per-device-and-length "the size grid is a tile per device type and L, a member per W, named by its size" -body {
+    set tiles [lmap {name kind params} [sweep::grid_entries] {
         set first [lindex [dict get $params members] 0]
-        list $name $kind [llength [dict get $params members]] [lindex $first 0] [dict get [lindex $first 2] device]
-    }
-} -result {{grid_n tile 121 w0p42_l0p35 nfet_01v8} {grid_p tile 121 w0p42_l0p35 pfet_01v8} {grid_lvt tile 121 w0p42_l0p35 pfet_01v8_lvt}}
+        list $name $kind [llength [dict get $params members]] [dict get $params columns] [lindex $first 0] \
+            [dict get [lindex $first 2] device] [dict get [lindex $first 2] l_um]
+    }]
+    list [llength $tiles] [lindex $tiles 0] [lindex $tiles 10] [lindex $tiles 11] [lindex $tiles end]
+} -result {33 {grid_n_l0p35 tile 11 11 w0p42 nfet_01v8 0.35} {grid_n_l0p4 tile 11 11 w0p42 nfet_01v8 0.4} {grid_p_l0p35 tile 11 11 w0p42 pfet_01v8 0.35} {grid_lvt_l0p4 tile 11 11 w0p42 pfet_01v8_lvt 0.4}}
+
+test grid-tiles-of-type "the tiles of one device type, and none of another's" -body {
+    list [llength [sweep::grid_tiles n]] [lindex [sweep::grid_tiles lvt] 0] [sweep::grid_tiles nokit]
+} -result {11 grid_lvt_l0p35 {}}
 
 test check-tile-no-members "a tile without members is refused" -body {
     sweep::check_entries [with_entry tile_extra tile {columns 2}]

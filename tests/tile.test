@@ -42,9 +42,21 @@ proc spill {path text} {
 set n_small {device nfet_01v8 w_um 0.5 l_um 0.35 ratio {1 1} rows 1}
 set p_small {device pfet_01v8 w_um 0.5 l_um 0.35 ratio {1 2} rows 1}
 
-# The sizes of the grid that one device type's tile should hold.
+# The sizes of the grid that one device type's tiles should hold.
 proc grid_of {device} {
     lmap size [sweep::grid_sizes] { if {[lindex $size 0] ne $device} continue; set size }
+}
+
+# The sizes that one device type's tiles hold, read from their layouts; swap
+# {tile copy} reads the copy in place of that tile.
+proc type_sizes {short {swap {}}} {
+    global out_dir
+    set sizes {}
+    foreach tile [sweep::grid_tiles $short] {
+        if {[llength $swap] && $tile eq [lindex $swap 0]} { set tile [lindex $swap 1] }
+        lappend sizes {*}[sweep::tile_sizes [file join $out_dir mag] $tile]
+    }
+    return $sizes
 }
 
 # --- the size grid's tiles, read back from their layouts ---------------------
@@ -54,11 +66,19 @@ foreach {name kind params} [sweep::grid_entries] {
     andbias::tile $name [dict merge $params [list out_dir $out_dir]]
 }
 
-test grid-tiles-hold-the-grid "each tile holds every size of its device type's grid once, read from its layout" -body {
+test grid-tiles-hold-the-grid "each device type's tiles hold every size of its grid once, read from their layouts" -body {
     lmap {short device} {n nfet_01v8 p pfet_01v8 lvt pfet_01v8_lvt} {
-        sweep::compare_sizes [sweep::tile_sizes [file join $out_dir mag] grid_$short] [grid_of $device]
+        list [llength [sweep::grid_tiles $short]] [sweep::compare_sizes [type_sizes $short] [grid_of $device]]
     }
-} -result {121 121 121}
+} -result {{11 121} {11 121} {11 121}}
+
+test grid-tiles-within-limit "no tile of the grid holds more members than a tile may" -body {
+    set sizes {}
+    foreach {name kind params} [sweep::grid_entries] {
+        lappend sizes [llength [dict get $params members]]
+    }
+    list [lsort -unique $sizes] [expr {[tcl::mathfunc::max {*}$sizes] <= $andbias::tile::max_members}]
+} -result {11 1}
 
 # A copy of a tile's .mag with the use block of one member removed, or with
 # it twice: the first block starts at its use line and ends before the next.
@@ -78,17 +98,17 @@ proc tile_copy {tile copy how} {
 }
 
 test grid-tile-missing-size "a tile with one member taken out fails, naming the missing size" -body {
-    tile_copy grid_p grid_p_dropped drop
-    sweep::compare_sizes [sweep::tile_sizes [file join $out_dir mag] grid_p_dropped] [grid_of pfet_01v8]
-} -returnCodes error -match regexp -result {^sweep: missing \{pfet_01v8 0\.4[0-9]* 0\.[34][0-9]*\}$}
+    tile_copy grid_p_l0p37 grid_p_dropped drop
+    sweep::compare_sizes [type_sizes p {grid_p_l0p37 grid_p_dropped}] [grid_of pfet_01v8]
+} -returnCodes error -match regexp -result {^sweep: missing \{pfet_01v8 0\.4[0-9]* 0\.37\}$}
 
 test grid-tile-repeated-size "a tile with one member placed twice fails, naming the repeated size" -body {
-    tile_copy grid_lvt grid_lvt_twice twice
-    sweep::compare_sizes [sweep::tile_sizes [file join $out_dir mag] grid_lvt_twice] [grid_of pfet_01v8_lvt]
-} -returnCodes error -match regexp -result {^sweep: repeated 2 times \{pfet_01v8_lvt [0-9.]+ [0-9.]+\}$}
+    tile_copy grid_lvt_l0p4 grid_lvt_twice twice
+    sweep::compare_sizes [type_sizes lvt {grid_lvt_l0p4 grid_lvt_twice}] [grid_of pfet_01v8_lvt]
+} -returnCodes error -match regexp -result {^sweep: repeated 2 times \{pfet_01v8_lvt [0-9.]+ 0\.4\}$}
 
-test grid-tile-other-device "a tile read against another device type's grid fails" -body {
-    sweep::compare_sizes [sweep::tile_sizes [file join $out_dir mag] grid_n] [grid_of pfet_01v8]
+test grid-tile-other-device "a type's tiles read against another device type's grid fail" -body {
+    sweep::compare_sizes [type_sizes n] [grid_of pfet_01v8]
 } -returnCodes error -match glob -result {sweep: missing {pfet_01v8 0.42 0.35}*not in the grid {nfet_01v8 *}}
 
 test grid-tile-no-file "a tile with no layout fails" -body {
@@ -138,7 +158,23 @@ test members-placed "members land on rows of the given width, outlines apart by 
 
 test refuse-empty "a tile without members is refused" -body {
     andbias::tile tile_bad [list members {} out_dir $out_dir]
-} -returnCodes error -match glob -result {members: expected 1 to 400 members*}
+} -returnCodes error -match glob -result {members: expected 1 to 16 members*}
+
+test members-at-limit "a tile of 16 members, the most it may hold, is drawn" -body {
+    set members [lmap k [lsearch -all [lrepeat 16 x] x] { list m$k mirror $n_small }]
+    set result [andbias::tile tile_full [list members $members out_dir $out_dir]]
+    list [llength [dict get $result members]] [file exists [dict get $result mag]]
+} -result {16 1}
+
+test refuse-past-limit "a tile of 17 members is refused before anything is drawn" -body {
+    set members [lmap k [lsearch -all [lrepeat 17 x] x] { list m$k mirror $n_small }]
+    set code [catch {andbias::tile tile_over [list members $members out_dir $out_dir]} message]
+    list $code $message [glob -nocomplain -directory [file join $out_dir mag] tile_over*]
+} -result {1 {members: expected 1 to 16 members {prefix kind parameters}, got 17} {}}
+
+test refuse-garbled "a member list that is no list, its braces open, is refused" -body {
+    andbias::tile tile_bad [list members "\{a mirror \{device nfet_01v8" out_dir $out_dir]
+} -returnCodes error -result "members: expected 1 to 16 members \{prefix kind parameters\}, got '\{a mirror \{device nfet_01v8'"
 
 test refuse-not-triple "a member that is not {prefix kind parameters} is refused" -body {
     andbias::tile tile_bad [list members [list [list a mirror]] out_dir $out_dir]
