@@ -54,11 +54,19 @@ proc andbias::bench::shunt_lines {{rshunt_ohm 1e11}} {
 }
 
 # The end of a deck: rshunt, then the control block that runs one analysis
-# on one thread and prints the measures.
-proc andbias::bench::control_lines {analysis measures {rshunt_ohm 1e11}} {
+# on one thread and prints the measures. With saves (groups of vectors such
+# as i(v_x)), the analysis keeps those vectors only.
+proc andbias::bench::control_lines {analysis measures {rshunt_ohm 1e11} {saves {}}} {
+    set save_lines {}
+    if {[llength $saves]} {
+        # each let looks its vectors up among all that the analysis kept: in the
+        # sweep's mirror deck, with every node kept, 401 measures took 30 to 70 s
+        lappend save_lines "* the analysis keeps only the vectors that the measures read"
+        foreach group $saves { lappend save_lines "save [join $group]" }
+    }
     # print's default 6 digits would leave 1e-5 of rounding in a figure judged to 1e-3
     return [list "" {*}[shunt_lines $rshunt_ohm] "" .control "set num_threads=1" "set numdgt=10" \
-        $analysis {*}$measures .endc .end]
+        {*}$save_lines $analysis {*}$measures .endc .end]
 }
 
 # A bench entry: a dict holding the keys, its name a plain identifier, since
@@ -136,6 +144,7 @@ proc andbias::bench::mirror_deck {mirrors {generator andbias::bench::mirror_deck
     lappend deck "* Both currents are read with the sense that makes them positive in a working mirror."
     lappend deck "Vdd vdd 0 {vdd}"
     set measures {}
+    set saves {}
     set tiles {}
 
     foreach mirror $mirrors {
@@ -171,7 +180,9 @@ proc andbias::bench::mirror_deck {mirrors {generator andbias::bench::mirror_deck
             lappend deck "i_${p}_ref ${p}_ref 0 dc ${i_ref_ua}u"
         }
 
+        set currents [list i(v_${p}_ref)]
         for {set k 2} {$k <= [llength $ratio]} {incr k} {
+            lappend currents i(v_${p}_d$k)
             set out_units [lindex $ratio [expr {$k - 1}]]
             lappend deck "* $cell output d$k: $out_units units over $ref_units"
             lappend deck "e_${p}_d$k ${p}_hold$k 0 ${p}_d1 0 1"
@@ -188,6 +199,7 @@ proc andbias::bench::mirror_deck {mirrors {generator andbias::bench::mirror_deck
             lappend measures "let ratio_err_pct = 100 * (i(v_${p}_d$k) / i(v_${p}_ref) / ($out_units / $ref_units) - 1)"
             lappend measures "print ratio_err_pct"
         }
+        lappend saves $currents
     }
 
     # Each tile once, every member port on the net its mirror's lines use.
@@ -224,7 +236,7 @@ proc andbias::bench::mirror_deck {mirrors {generator andbias::bench::mirror_deck
         lappend deck "+ [join $line]" "+ $tile"
     }
 
-    lappend deck {*}[control_lines op $measures]
+    lappend deck {*}[control_lines op $measures 1e11 $saves]
     return "[join $deck \n]\n"
 }
 
