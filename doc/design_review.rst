@@ -5,7 +5,7 @@ This table holds one row for each finding of every design review of the plan
 ("andbias: architecture", section 5). These are the plan's own review, the
 review of the first change and the review of release 2's work orders, all in
 "andbias: design review of the plan", the second review of the plan, and the
-cases of issues 6, 13, 14, 15, 16, 17 and 18. Each row gives the failing case, its
+cases of issues 6, 13, 14, 15, 16, 17, 18 and 22. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 A row says a finding is covered only where that test or run is part of
@@ -625,8 +625,8 @@ names the cases of rows I6.4 and I6.1.
        no longer relies on Magic's bridging.
      - Covered. The sweep cell ``mirror_n_w0p425_l0p355_1_3`` and the
        size grid (every L from 0.35 to 0.40 um by every W from 0.42 to
-       0.47 um in 5 nm steps, for each device type, 363 mirrors in the
-       tiles ``grid_n``, ``grid_p`` and ``grid_lvt``) pass drc, lvs, pex and
+       0.47 um in 5 nm steps, for each device type, 363 mirrors in 33
+       tiles ``grid_TYPE_lL``) pass drc, lvs, pex and
        mirror_ratio in ``signoff run signoff/primitives.toml`` (the
        primitives report).
        ``tests/mirror.test`` refuses a rectangle edge half a step off the
@@ -712,7 +712,8 @@ changes that shortened it found two faults of their own.
        and most of that is ngspice expanding the kit's transistor
        subcircuits, which takes longer per transistor the more a deck holds
        (100, 400, 800 and 1,452 pfet instances in one deck took 1.5, 5.5, 19
-       and 70 s); tiling does not change the count.
+       and 70 s); tiling does not change the count. Issue 22 found the
+       cause elsewhere (rows I22.1 and I22.2).
    * - I13.2
      - ngspice 45 reads a node named like a ``.param`` (``vdd``) as that
        parameter, ``{vdd}``, from the 100th node of a subcircuit instance on,
@@ -736,7 +737,7 @@ changes that shortened it found two faults of their own.
        is named before the check changes folder.
      - Covered. ``tests/check.test`` reads such a line and checks a tile
        named by a relative path; ``make check`` judges every array of the
-       three tiles.
+       size grid's tiles.
 
 
 Issue 14
@@ -1116,4 +1117,60 @@ named in "The 10 uA bias reference".
        issue 23 change the surge, and issue 23 asks for the largest current
        the start-up can force at each corner.
      - Not yet. The guide's waveform (``make guide``) shows it.
+
+
+Issue 22
+--------
+
+Where the sign-off and the test suites spent their time. Figures are from
+``signoff run signoff/primitives.toml`` pinned to two cores with ``taskset``,
+before at commit 3ea4d9c and after at commit 1a9ba23, two runs each on a
+shared machine whose runs of one build differed by up to 160 s, and from the
+clean-clone runs that "CI times" records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - I22.1
+     - Every member of a tile stands on the tile's one p-substrate, and
+       Magic's resistance extraction treats the empty substrate between
+       members as a resistive sheet (243.7 Ohm from one ring to its
+       neighbour in a tile of two), so the rings of all members become one
+       mesh. The nfet tile of 121 mirrors held 103,917 resistors on B among
+       1,974 nodes, and the pfet tiles hang 1,452 capacitors on one
+       substrate node; the mirror bench took 164 to 255 s a corner. Separate
+       ring ports cannot help, since one substrate makes the rings one net.
+     - medium
+     - The size grid is 33 tiles of 11 mirrors, one for each device type and
+       L, and ``andbias::tile`` refuses more than 16 members. Every one of the
+       363 mirrors stays in DRC, LVS, the layout check and the mirror row.
+     - Covered. ``tests/tile.test`` draws 16 members and refuses 17, and
+       checks that each type's tiles hold its whole grid once; the sign-off
+       run went from 674 and 834 s to 436 and 473 s, the mirror bench from
+       164 to 255 s a corner to 31 to 43 s, and the worst mirror_ratio stayed
+       +0.391 % (grid_p at L 0.355, W 0.47, ff), every figure within
+       1.8e-7 % of before.
+   * - I22.2
+     - Each of the mirror deck's 401 measures looked its currents up among
+       about 45,000 vectors of the operating point: 40 to 51 s a corner.
+     - low
+     - The deck saves only the currents its measures read, a save line per
+       mirror before the operating point; the figures are the same to the
+       last digit printed.
+     - ``tests/bench.test`` checks the save lines stand before ``op``.
+   * - I22.3
+     - The card view's drift check ran its fifteen points one after another,
+       and the start-up study's workers waited on full pipes while the
+       parent read another worker's.
+     - low
+     - One fan-out of runs over two workers, read as lines arrive, serves the
+       loop check, the drift check and the study.
+     - ``tests/cardview.test`` (117 to 49 s), ``tests/loopcheck.test`` and
+       ``tests/startup.test`` run through it.
 

@@ -36,7 +36,8 @@ names the parameter and its range, and nothing is drawn:
 Every other size draws clean. The sweep signs off the round sizes of the plan,
 the odd sizes that once drew broken cells, and a size grid of every L from
 0.35 to 0.40 um by every W from 0.42 to 0.47 um in 5 nm steps for each MOS
-type, placed as one tile of 121 mirrors per type.
+type, placed as a tile of the 11 widths for each type and L, 33 tiles in
+all.
 
 ## Current mirror
 
@@ -230,8 +231,14 @@ p-substrate, so those bodies are one net, the tile's port `B`.
 
 | parameter | default | range |
 |---|---|---|
-| `members` | none | 1 to 400 members `{prefix kind parameters}`, prefixes distinct |
+| `members` | none | 1 to 16 members `{prefix kind parameters}`, prefixes distinct |
 | `columns` | 0 | members per row, 0 to 100; 0 gives about as many rows as columns |
+
+Every member stands on the tile's one p-substrate, and Magic's resistance
+extraction joins the rings of all members through it into one mesh. The
+size grid's nfet tile of 121 mirrors extracted 103,917 resistors on B, which
+the mirror bench solved as one block at each corner, so a tile holds 16
+members at the most.
 
 A member its primitive refuses stops the tile with the member named, and
 nothing is drawn.

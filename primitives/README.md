@@ -3,9 +3,9 @@
     make generate     # = magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc primitives/sweep.tcl
 
 `sweep.tcl` holds the swept cells (name, primitive, parameters) and draws each
-into `build/mag` and `build/spice`; the size grid's 363 mirrors are three tiles
-(`andbias::tile`), `grid_n`, `grid_p` and `grid_lvt`, whose members keep the
-names `grid_TYPE_wW_lL`; it also writes `build/sweep.tsv` (drawing
+into `build/mag` and `build/spice`; the size grid's 363 mirrors are 33 tiles
+(`andbias::tile`), one for each device type and L, `grid_TYPE_lL`, whose
+members are named `grid_TYPE_lL_wW`; it also writes `build/sweep.tsv` (drawing
 time and pattern results per cell) and two committed, generated files:
 `signoff/primitives.cells.toml` (the cell list) and the bench decks in
 `benches/` (`mirror.spice`, one ratio error per output of each swept mirror,

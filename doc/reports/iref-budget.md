@@ -42,18 +42,29 @@ at the 15 points of the drift row (`tests/cardview.test`, about 4 minutes on
 one core) and the loop bench at the 30 points of the phase-margin row
 (`tests/loopcheck.test`, two workers, about 2 min 40 s on 8 cores).
 
-## What is still to come
+## Release 2's benches
 
-The rows not yet benched, at the per-run costs above:
+The clean-clone `.ci/run` of commit 250b310, pinned with `taskset` to 2
+cores, ran the schematic's sign-off with every bench of release 2 but the
+restart: 894 s of spec check, SIGNOFF OPEN. Its runs and the seconds each
+took, summed over the runs (two ran at a time), from the run folders:
 
-| rows | runs | seconds, estimate |
-|---|---|---|
-| startup_fast and its settled row | 30 fast ramps | 115 |
-| startup_slow and its settled row | 30 slow ramps | 375 |
-| branch_sigma | 30 samples at 5 corners, 150 op runs | 500 |
-| psrr_1k, psrr_1m (stretch) | 5 | 20 |
-| the own start-up runs with mismatch at -40 C, 1.62 and 1.98 V | 2 ramps x 2 supplies x 10 samples | 320 |
+| bench | runs | seconds summed | seconds a run |
+|---|---|---|---|
+| op | 31 | 70 | 2.3 |
+| temp | 15 | 92 | 6.1 |
+| line | 15 | 67 | 4.4 |
+| comp | 30 | 334 | 11.1 |
+| loop | 30 | 131 | 4.4 |
+| start_fast | 70 | 193 | 2.8 |
+| start_slow | 70 | 578 | 8.3 |
+| mc | 150 | 294 | 2.0 |
+| psrr | 5 | 8 | 1.7 |
+| all | 416 | 1767 | |
 
-That is about 1330 run-seconds, 11 minutes on 2 cores, on top of the 9.5
-minutes of the schematic's sign-off today. The whole of `.ci/run` on 2 cores
-at commit 92efe7b is recorded in the closing note of that landing.
+Each ramp bench runs 30 points for the locked rows and 40 mismatch samples
+for the project's own rows (10 at ss and at sf, at -40 C and both supply
+limits). The restart bench adds 20 points and 50 samples at about the fast
+ramp's cost. The whole `.ci/run` took 1875 s at commit 174cf95 (no mc and
+psrr yet) and 2339 s at 250b310, both on 2 cores; "CI times" in this folder
+records the runs.
