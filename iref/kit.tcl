@@ -91,13 +91,17 @@ proc iref::kit::run {deck dir name {init {}}} {
     set f [open $sp w]
     puts -nonewline $f $deck
     close $f
+    # Standard error goes to a file of its own and follows the output: merged
+    # into one file, its writes can split a line of the buffered output.
     set log [file join $dir $name.log]
-    set code [catch {exec sh -c "cd '$dir' && ngspice -b '$name.sp' > '$name.log' 2>&1"} message]
+    set code [catch {exec sh -c "cd '$dir' && ngspice -b '$name.sp' > '$name.log' 2> '$name.err'"} message]
     set text ""
-    if {[file readable $log]} {
-        set f [open $log]
-        set text [read $f]
-        close $f
+    foreach path [list $log [file join $dir $name.err]] {
+        if {[file readable $path]} {
+            set f [open $path]
+            append text [read $f]
+            close $f
+        }
     }
     if {$code} { error "kit: ngspice failed on $sp ($message), see $log" }
     foreach line [split $text \n] {

@@ -78,12 +78,20 @@ proc run_deck {deck} {
         puts -nonewline $f $deck
         close $f
         cd $folder
-        if {[catch {exec ngspice -b bench.sp 2>@1} output options]} {
+        # Standard error goes to a file of its own: merged into the output, a
+        # write of it could split a line of ngspice's, and "TNOM = 27" read
+        # as a printed figure.
+        set code [catch {exec ngspice -b bench.sp 2> stderr.txt} output options]
+        set f [open stderr.txt]
+        set said [read $f]
+        close $f
+        if {$code} {
             if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
                 return -options $options $output
             }
-            error "ngspice exited with [lindex [dict get $options -errorcode] 2]: $output"
+            error "ngspice exited with [lindex [dict get $options -errorcode] 2]: $output\n$said"
         }
+        append output \n $said
     } finally {
         cd $here
         file delete -force $folder
