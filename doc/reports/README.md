@@ -8,3 +8,9 @@ Short reports of sign-off runs, each naming its run (commit and date).
 `primitives-times.tsv` records the sign-off time of the sweep on two cores,
 one row for each clean-clone run of `bash .ci/run` pinned with `taskset`, so
 that a change is measured against the run before it. The report prints it.
+
+"CI times" (`ci-times.md`) records the whole `.ci/run` on clean clones with
+the seconds of its parts, and each test suite's seconds run alone.
+"Simulation budget of the reference" (`iref-budget.md`) gives the
+reference's runs and their cost.
+
