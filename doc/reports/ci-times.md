@@ -14,8 +14,13 @@ LVS and extraction overlap.
 | 174cf95 | the start-up benches and study | 2 | 537 | 593 | 745 | 1875 |
 | 250b310 | the psrr and mc benches, the guide | 2 | 672 | 894 | 773 | 2339 |
 | 1a9ba23 | the restart bench, the size grid in 33 tiles, the fan-out | 2 | 491 | 874 | 445 | 1810 |
+| 2838b2c | ngspice's standard error kept apart, documents | 2 | 474 | 866 | 436 | 1776 |
+| 2838b2c | the same, on cores 2 to 7 while the run above used 0 and 1 | 6 | 482 | 283 | 368 | 1133 |
 
-The figures of 4b94bb1 are those issue 22 reports. The others come from the
+Every run passed: the runner's closing line read 1263 passed, 0 failed at
+1a9ba23 and at 2838b2c, with the reference's sign-off OPEN on listed rows
+only and the primitives' PASS. No run was made on all eight cores alone. The
+figures of 4b94bb1 are those issue 22 reports. The others come from the
 runs' own output and `time`: a sign-off run's length is the end of its last
 check, and the first column is the whole run less the two sign-off runs.
 
