@@ -237,8 +237,9 @@ p-substrate, so those bodies are one net, the tile's port `B`.
 Every member stands on the tile's one p-substrate, and Magic's resistance
 extraction joins the rings of all members through it into one mesh. The
 size grid's nfet tile of 121 mirrors extracted 103,917 resistors on B, which
-the mirror bench solved as one block at each corner, so a tile holds 16
-members at the most.
+the mirror bench solved as one block at each corner (`signoff run
+signoff/primitives.toml` at commit 3ea4d9c, before the grid was split), so a
+tile holds 16 members at the most.
 
 A member its primitive refuses stops the tile with the member named, and
 nothing is drawn.
